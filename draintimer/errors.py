@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------
+# errors.py    exception raised by every failed measurement
+# ------------------------------------------------------------------
+
+
+class MeasurementError(RuntimeError):
+    pass

@@ -1,0 +1,270 @@
+# ------------------------------------------------------------------
+# test_measure.py    measurements on waveforms of known answer
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from draintimer import MeasurementError, measure, waveform
+
+CASES = Path(__file__).parent / "cases"
+VDD   = 1.8
+PS    = 1e-12
+NS    = 1e-9
+TIME  = np.linspace(0.0, 20 * NS, 2001)
+
+
+def ramp(start, low, high, length=100 * PS):
+    return np.interp(TIME, [start, start + length], [low, high])
+
+
+def pulse(rise, fall, length=100 * PS):
+    return np.interp(TIME, [rise, rise + length, fall, fall + length], [0.0, VDD, VDD, 0.0])
+
+
+def wave_of(**vectors):
+    names = ["time"] + [f"v({name})" for name in vectors]
+    return waveform.Waveform(names, np.column_stack([TIME, *vectors.values()]))
+
+
+# ------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------
+
+def test_crossings_by_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert np.allclose(measure.crossings(time, values, 0.5, "rise"), [0.25, 2.25])
+    assert np.allclose(measure.crossings(time, values, 0.5, "fall"), [1.75, 3.75])
+    assert np.allclose(measure.crossings(time, values, 0.5, "either"), [0.25, 1.75, 2.25, 3.75])
+
+
+def test_touch_at_level_is_one_rise_and_one_fall():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 1.0, 0.0])
+    assert np.allclose(measure.crossings(time, values, 1.0, "rise"), [1.0])
+    assert np.allclose(measure.crossings(time, values, 1.0, "fall"), [1.0])
+
+
+def test_unknown_direction_fails():
+    with pytest.raises(MeasurementError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+def test_first_crossing_after():
+    clock = pulse(2 * NS, 7 * NS) + pulse(12 * NS, 17 * NS)
+    assert measure.first_crossing(TIME, clock, VDD / 2, "rise") == pytest.approx(2.05 * NS, abs=PS / 10)
+    assert measure.first_crossing(TIME, clock, VDD / 2, "rise", after=3 * NS) == pytest.approx(12.05 * NS, abs=PS / 10)
+    assert measure.first_crossing(TIME, clock, VDD / 2, "fall", after=3 * NS) == pytest.approx(7.05 * NS, abs=PS / 10)
+
+
+def test_no_crossing_fails():
+    flat = np.full_like(TIME, 0.2)
+    with pytest.raises(MeasurementError, match="no rise crossing"):
+        measure.first_crossing(TIME, flat, VDD / 2, "rise")
+    clock = pulse(2 * NS, 7 * NS)
+    with pytest.raises(MeasurementError):
+        measure.first_crossing(TIME, clock, VDD / 2, "rise", after=3 * NS)
+
+
+def test_garbled_trace_fails():
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5, "rise")
+    with pytest.raises(MeasurementError, match="time decreases"):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, "rise")
+    with pytest.raises(MeasurementError):
+        measure.crossings([], [], 0.5, "rise")
+    with pytest.raises(MeasurementError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0, 2.0], 0.5, "rise")
+
+
+def test_value_at():
+    assert measure.value_at([0.0, 1.0, 3.0], [0.0, 1.0, 5.0], 2.0) == pytest.approx(3.0)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.value_at([0.0, 1.0, 3.0], [0.0, 1.0, 5.0], 3.5)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.value_at([0.0, 1.0, 3.0], [0.0, 1.0, 5.0], -0.1)
+
+
+# ------------------------------------------------------------------
+# Access time
+# ------------------------------------------------------------------
+
+def test_access_time_of_two_ramps():
+    clock = pulse(2 * NS, 7 * NS)
+    dout = ramp(2 * NS + 1234 * PS, 0.0, VDD)
+    wave = wave_of(clk=clock, dout0=dout)
+    access = measure.access_time(wave, "v(clk)", ["v(dout0)"], 2.05 * NS, VDD)
+    assert access == pytest.approx(1234 * PS, abs=PS)
+
+
+def test_access_time_from_table():
+    wave = waveform.load(CASES / "access.txt")
+    access = measure.access_time(wave, "v(clk)", ["v(xdut.dout0)", "v(xdut.dout1)"], 1.05 * NS, VDD)
+    assert access == pytest.approx(1234 * PS, abs=PS)
+
+
+def test_access_time_counts_from_rising_clock():
+    # The output moves 1.234 ns after the rise and 3.766 ns before the fall.
+    clock = pulse(2 * NS, 7 * NS)
+    dout = VDD - ramp(3.234 * NS, 0.0, VDD)
+    wave = wave_of(clk=clock, dout0=dout)
+    access = measure.access_time(wave, "v(clk)", ["v(dout0)"], 2.05 * NS, VDD)
+    assert access == pytest.approx(1234 * PS, abs=PS)
+
+
+def test_access_time_takes_last_output_in_either_order():
+    clock = pulse(2 * NS, 7 * NS)
+    early = ramp(2.9 * NS, 0.0, VDD)
+    late = VDD - ramp(3.4 * NS, 0.0, VDD)
+    wave = wave_of(clk=clock, early=early, late=late)
+    for outputs in (["v(early)", "v(late)"], ["v(late)", "v(early)"]):
+        access = measure.access_time(wave, "v(clk)", outputs, 2.05 * NS, VDD)
+        assert access == pytest.approx(1400 * PS, abs=PS)
+
+
+def test_access_time_picks_cycle_of_edge():
+    clock = pulse(2 * NS, 7 * NS) + pulse(12 * NS, 17 * NS)
+    dout = ramp(3.0 * NS, 0.0, VDD) - ramp(13.5 * NS, 0.0, VDD)
+    wave = wave_of(clk=clock, dout0=dout)
+    first = measure.access_time(wave, "v(clk)", ["v(dout0)"], 2.05 * NS, VDD)
+    second = measure.access_time(wave, "v(clk)", ["v(dout0)"], 12.05 * NS, VDD)
+    assert first == pytest.approx(1000 * PS, abs=PS)
+    assert second == pytest.approx(1500 * PS, abs=PS)
+
+
+def test_access_time_fails_without_output_edge():
+    clock = pulse(2 * NS, 7 * NS) + pulse(12 * NS, 17 * NS)
+    moving = ramp(3.0 * NS, 0.0, VDD)
+    still = np.zeros_like(TIME)
+    too_late = ramp(12.5 * NS, 0.0, VDD)
+    wave = wave_of(clk=clock, moving=moving, still=still, late=too_late)
+    with pytest.raises(MeasurementError, match="v\\(still\\)"):
+        measure.access_time(wave, "v(clk)", ["v(moving)", "v(still)"], 2.05 * NS, VDD)
+    with pytest.raises(MeasurementError, match="next clock edge"):
+        measure.access_time(wave, "v(clk)", ["v(moving)", "v(late)"], 2.05 * NS, VDD)
+    with pytest.raises(MeasurementError):
+        measure.access_time(wave, "v(clk)", [], 2.05 * NS, VDD)
+
+
+# ------------------------------------------------------------------
+# Write flip and bitline split
+# ------------------------------------------------------------------
+
+def test_flip_time():
+    wordline = pulse(3 * NS, 5 * NS)
+    q = VDD - ramp(3.05 * NS + 221 * PS, 0.0, VDD, length=200 * PS)
+    qb = ramp(3.05 * NS + 221 * PS, 0.0, VDD, length=200 * PS)
+    wave = wave_of(wl=wordline, q=q, qb=qb)
+    flip = measure.flip_time(wave, "v(wl)", "v(q)", "v(qb)", VDD, after=1 * NS)
+    assert flip == pytest.approx(321 * PS, abs=PS)
+    swapped = measure.flip_time(wave, "v(wl)", "v(qb)", "v(q)", VDD, after=1 * NS)
+    assert swapped == pytest.approx(321 * PS, abs=PS)
+
+
+def test_flip_time_fails_when_cell_holds():
+    wordline = pulse(3 * NS, 5 * NS)
+    wave = wave_of(wl=wordline, q=np.full_like(TIME, VDD), qb=np.zeros_like(TIME))
+    with pytest.raises(MeasurementError):
+        measure.flip_time(wave, "v(wl)", "v(q)", "v(qb)", VDD, after=1 * NS)
+
+
+def test_split_at_sense_enable_is_signed():
+    # BL falls 1 mV/ps from 3 ns, SAE crosses vdd/2 at 3.15 ns, so the split is 150 mV.
+    sae = pulse(3.1 * NS, 4 * NS)
+    bl = VDD - ramp(3 * NS, 0.0, 1.0, length=1000 * PS)
+    blb = np.full_like(TIME, VDD)
+    wave = wave_of(sae=sae, bl=bl, blb=blb)
+    assert measure.split_at(wave, "v(sae)", "v(blb)", "v(bl)", VDD, after=1 * NS) == pytest.approx(0.150, abs=1e-4)
+    assert measure.split_at(wave, "v(sae)", "v(bl)", "v(blb)", VDD, after=1 * NS) == pytest.approx(-0.150, abs=1e-4)
+
+
+def test_split_fails_without_sense_enable():
+    wave = wave_of(sae=np.zeros_like(TIME), bl=np.full_like(TIME, VDD), blb=np.full_like(TIME, VDD))
+    with pytest.raises(MeasurementError):
+        measure.split_at(wave, "v(sae)", "v(blb)", "v(bl)", VDD, after=1 * NS)
+
+
+# ------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------
+
+def test_average_of_constant_and_ramp():
+    time = np.array([0.0, 10.0, 20.0])
+    assert measure.average_current(time, [-2e-4, -2e-4, -2e-4], 1.0, 19.0) == pytest.approx(-2e-4)
+    # Ramp 0 to 10 over [0, 10], so its mean over [2, 6] is 4.
+    assert measure.average_current([0.0, 10.0], [0.0, 10.0], 2.0, 6.0) == pytest.approx(4.0)
+
+
+def test_average_of_pulse_train_is_duty_weighted():
+    # 1 mA for the first 2 ns of every 10 ns cycle
+    time = []
+    current = []
+    for cycle in range(4):
+        start = cycle * 10 * NS
+        time += [start, start + 2 * NS, start + 2 * NS + 1e-15, start + 10 * NS - 1e-15]
+        current += [1e-3, 1e-3, 0.0, 0.0]
+    average = measure.average_current(time, current, 0.0, 30 * NS - 1e-15)
+    assert average == pytest.approx(0.2e-3, rel=1e-3)
+
+
+def test_average_outside_record_fails():
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.average_current([0.0, 10.0], [1.0, 1.0], 0.0, 11.0)
+    with pytest.raises(MeasurementError, match="not after"):
+        measure.average_current([0.0, 10.0], [1.0, 1.0], 5.0, 5.0)
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.average_current([0.0, 5.0, 10.0], [1.0, np.inf, 1.0], 0.0, 10.0)
+
+
+# ------------------------------------------------------------------
+# Bits and errors
+# ------------------------------------------------------------------
+
+def test_sample_bits_thresholds():
+    levels = [0.1, 1.7, 0.9, 0.7 * VDD + 0.01, 0.7 * VDD - 0.01, 0.3 * VDD + 0.01,
+              0.3 * VDD - 0.01]
+    wave = wave_of(**{f"d{bit}": np.full_like(TIME, volts) for bit, volts in enumerate(levels)})
+    names = [f"v(d{bit})" for bit in range(len(levels))]
+    assert measure.sample_bits(wave, names, 5 * NS, VDD) == [0, 1, None, 1, None, None, 0]
+
+
+def test_sample_bits_fails_outside_record():
+    wave = wave_of(d0=np.zeros_like(TIME))
+    with pytest.raises(MeasurementError):
+        measure.sample_bits(wave, ["v(d0)"], 21 * NS, VDD)
+    with pytest.raises(MeasurementError):
+        measure.sample_bits(wave, [], 5 * NS, VDD)
+
+
+def test_count_errors_bit_order():
+    assert measure.count_errors(0b1010, [0, 1, 0, 1]) == 0
+    assert measure.count_errors(0b0001, [1, 0, 0, 0]) == 0
+    assert measure.count_errors(0b0001, [0, 0, 0, 1]) == 2
+    assert measure.count_errors(0b1111, [1, 1, 0, 1]) == 1
+    assert measure.count_errors(0b0000, [None, 0, None, 0]) == 2
+
+
+def test_count_errors_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        measure.count_errors(0x10, [0, 0, 0, 0])
+    with pytest.raises(MeasurementError):
+        measure.count_errors(0, [0, 2, 0, 0])
+    with pytest.raises(MeasurementError):
+        measure.count_errors(0, [])
+
+
+@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
+def test_worst_in_either_order(values):
+    assert measure.worst(values) == 1.0
+    assert measure.worst(values, smallest=False) == 3.0
+    assert measure.worst(list(reversed(values))) == 1.0
+    assert measure.worst(list(reversed(values)), smallest=False) == 3.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [np.inf, 1.0], ["fast"]])
+def test_worst_of_garbled_values_fails(values):
+    with pytest.raises(MeasurementError):
+        measure.worst(values)
