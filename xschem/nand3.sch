@@ -1,0 +1,153 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {* ------------------------------------------------------------------
+* nand3.sch    three-input NAND gate
+* ------------------------------------------------------------------} -260 -420 0 0 0.4 0.4 {font=monospace}
+C {devices/ipin.sym} -160 -260 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -160 -230 0 0 {name=p2 lab=B}
+C {devices/ipin.sym} -160 -200 0 0 {name=p3 lab=C}
+C {devices/opin.sym} -160 -170 0 0 {name=p4 lab=Y}
+C {devices/iopin.sym} -160 -140 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -160 -110 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPA
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 180 -200 160 -200 {lab=A}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l1 lab=A}
+N 220 -230 220 -260 {lab=VDD}
+C {devices/lab_pin.sym} 220 -260 0 1 {name=l2 lab=VDD}
+N 220 -200 320 -200 {lab=VDD}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l3 lab=VDD}
+N 220 -170 220 -140 {lab=Y}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=l4 lab=Y}
+T {0.84/0.15: one pull-up matches the inverter} 140 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -200 0 0 {name=MPB
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 600 -200 580 -200 {lab=B}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l5 lab=B}
+N 640 -230 640 -260 {lab=VDD}
+C {devices/lab_pin.sym} 640 -260 0 1 {name=l6 lab=VDD}
+N 640 -200 740 -200 {lab=VDD}
+C {devices/lab_pin.sym} 740 -200 0 1 {name=l7 lab=VDD}
+N 640 -170 640 -140 {lab=Y}
+C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=Y}
+T {0.84/0.15: one pull-up matches the inverter} 560 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=MPC
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 -200 1000 -200 {lab=C}
+C {devices/lab_pin.sym} 1000 -200 0 0 {name=l9 lab=C}
+N 1060 -230 1060 -260 {lab=VDD}
+C {devices/lab_pin.sym} 1060 -260 0 1 {name=l10 lab=VDD}
+N 1060 -200 1160 -200 {lab=VDD}
+C {devices/lab_pin.sym} 1160 -200 0 1 {name=l11 lab=VDD}
+N 1060 -170 1060 -140 {lab=Y}
+C {devices/lab_pin.sym} 1060 -140 0 1 {name=l12 lab=Y}
+T {0.84/0.15: one pull-up matches the inverter} 980 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MNA
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 180 40 160 40 {lab=A}
+C {devices/lab_pin.sym} 160 40 0 0 {name=l13 lab=A}
+N 220 10 220 -20 {lab=Y}
+C {devices/lab_pin.sym} 220 -20 0 1 {name=l14 lab=Y}
+N 220 40 320 40 {lab=VSS}
+C {devices/lab_pin.sym} 320 40 0 1 {name=l15 lab=VSS}
+N 220 70 220 100 {lab=N1}
+C {devices/lab_pin.sym} 220 100 0 1 {name=l16 lab=N1}
+T {1.26/0.15: three in series, three times the inverter} 140 115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MNB
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 40 580 40 {lab=B}
+C {devices/lab_pin.sym} 580 40 0 0 {name=l17 lab=B}
+N 640 10 640 -20 {lab=N1}
+C {devices/lab_pin.sym} 640 -20 0 1 {name=l18 lab=N1}
+N 640 40 740 40 {lab=VSS}
+C {devices/lab_pin.sym} 740 40 0 1 {name=l19 lab=VSS}
+N 640 70 640 100 {lab=N2}
+C {devices/lab_pin.sym} 640 100 0 1 {name=l20 lab=N2}
+T {1.26/0.15: three in series, three times the inverter} 560 115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 0 {name=MNC
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1020 40 1000 40 {lab=C}
+C {devices/lab_pin.sym} 1000 40 0 0 {name=l21 lab=C}
+N 1060 10 1060 -20 {lab=N2}
+C {devices/lab_pin.sym} 1060 -20 0 1 {name=l22 lab=N2}
+N 1060 40 1160 40 {lab=VSS}
+C {devices/lab_pin.sym} 1160 40 0 1 {name=l23 lab=VSS}
+N 1060 70 1060 100 {lab=VSS}
+C {devices/lab_pin.sym} 1060 100 0 1 {name=l24 lab=VSS}
+T {1.26/0.15: three in series, three times the inverter} 980 115 0 0 0.2 0.2 {}

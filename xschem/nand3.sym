@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2
+* ------------------------------------------------------------------
+* nand3.sym    symbol of the NAND3 gate
+* ------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -70 -70 70 -70 70 70 -70 70 -70 -70 {}
+T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
+T {@name} 65 -90 0 0 0.2 0.2 {}
+L 4 -90 -40 -70 -40 {}
+T {A} -65 -46 0 0 0.2 0.2 {}
+B 5 -92.5 -42.5 -87.5 -37.5 {name=A dir=in}
+L 4 -90 0 -70 0 {}
+T {B} -65 -6 0 0 0.2 0.2 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=B dir=in}
+L 4 -90 40 -70 40 {}
+T {C} -65 34 0 0 0.2 0.2 {}
+B 5 -92.5 37.5 -87.5 42.5 {name=C dir=in}
+L 4 70 -40 90 -40 {}
+T {Y} 65 -46 0 1 0.2 0.2 {}
+B 5 87.5 -42.5 92.5 -37.5 {name=Y dir=out}
+L 4 0 -90 0 -70 {}
+T {VDD} 5 -68 0 0 0.2 0.2 {}
+B 5 -2.5 -92.5 2.5 -87.5 {name=VDD dir=inout}
+L 4 0 70 0 90 {}
+T {VSS} 5 54 0 0 0.2 0.2 {}
+B 5 -2.5 87.5 2.5 92.5 {name=VSS dir=inout}

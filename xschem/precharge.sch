@@ -1,0 +1,82 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {* ------------------------------------------------------------------
+* precharge.sch    bitline precharge and equalizer for one column
+* ------------------------------------------------------------------} -260 -420 0 0 0.4 0.4 {font=monospace}
+C {devices/iopin.sym} -160 -260 0 0 {name=p1 lab=BL}
+C {devices/iopin.sym} -160 -230 0 0 {name=p2 lab=BLB}
+C {devices/ipin.sym} -160 -200 0 0 {name=p3 lab=PREB}
+C {devices/iopin.sym} -160 -170 0 0 {name=p4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPL
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 180 -200 160 -200 {lab=PREB}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l1 lab=PREB}
+N 220 -230 220 -260 {lab=VDD}
+C {devices/lab_pin.sym} 220 -260 0 1 {name=l2 lab=VDD}
+N 220 -200 320 -200 {lab=VDD}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l3 lab=VDD}
+N 220 -170 220 -140 {lab=BL}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=l4 lab=BL}
+T {0.84/0.15: twice minimum for a fast BL restore} 140 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -200 0 0 {name=MPR
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 600 -200 580 -200 {lab=PREB}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l5 lab=PREB}
+N 640 -230 640 -260 {lab=VDD}
+C {devices/lab_pin.sym} 640 -260 0 1 {name=l6 lab=VDD}
+N 640 -200 740 -200 {lab=VDD}
+C {devices/lab_pin.sym} 740 -200 0 1 {name=l7 lab=VDD}
+N 640 -170 640 -140 {lab=BLB}
+C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=BLB}
+T {0.84/0.15: twice minimum for a fast BLB restore} 560 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=MPEQ
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 -200 1000 -200 {lab=PREB}
+C {devices/lab_pin.sym} 1000 -200 0 0 {name=l9 lab=PREB}
+N 1060 -230 1060 -260 {lab=BLB}
+C {devices/lab_pin.sym} 1060 -260 0 1 {name=l10 lab=BLB}
+N 1060 -200 1160 -200 {lab=VDD}
+C {devices/lab_pin.sym} 1160 -200 0 1 {name=l11 lab=VDD}
+N 1060 -170 1060 -140 {lab=BL}
+C {devices/lab_pin.sym} 1060 -140 0 1 {name=l12 lab=BL}
+T {0.42/0.15: equalizer only evens out a small residue} 980 -125 0 0 0.2 0.2 {}

@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2
+* ------------------------------------------------------------------
+* write_driver.sym    symbol of the write driver
+* ------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -70 -50 70 -50 70 50 -70 50 -70 -50 {}
+T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
+T {@name} 65 -70 0 0 0.2 0.2 {}
+L 4 70 -20 90 -20 {}
+T {DL} 65 -26 0 1 0.2 0.2 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=DL dir=inout}
+L 4 70 20 90 20 {}
+T {DLB} 65 14 0 1 0.2 0.2 {}
+B 5 87.5 17.5 92.5 22.5 {name=DLB dir=inout}
+L 4 -90 -20 -70 -20 {}
+T {D} -65 -26 0 0 0.2 0.2 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=D dir=in}
+L 4 -90 20 -70 20 {}
+T {WEN} -65 14 0 0 0.2 0.2 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=WEN dir=in}
+L 4 0 -70 0 -50 {}
+T {VDD} 5 -48 0 0 0.2 0.2 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout}
+L 4 0 50 0 70 {}
+T {VSS} 5 34 0 0 0.2 0.2 {}
+B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
