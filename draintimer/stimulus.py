@@ -176,10 +176,17 @@ class Stimulus:
                 level = new
         return points
 
-    def sources(self):
+    def sources(self, high=None):
+        # high, such as "{vdd}", writes that text for the upper level so
+        # the deck follows the supply parameter
+        def level(value):
+            if high is None:
+                return f"{value:.6e}"
+            return high if value == self.vdd else f"{value:.6e}"
+
         lines = []
         for pin in PINS:
-            pairs = [f"{time:.9e} {value:.6e}" for time, value in self.points(pin)]
+            pairs = [f"{time:.9e} {level(value)}" for time, value in self.points(pin)]
             lines.append(f"v{pin} src_{pin} 0 pwl(")
             for first in range(0, len(pairs), PAIRS_PER_LINE):
                 lines.append("+ " + "  ".join(pairs[first:first + PAIRS_PER_LINE]))
