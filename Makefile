@@ -33,10 +33,13 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 # Generated benches
 # ------------------------------------------------------------------
 
-benches: benches/smoke.sp
+benches: benches/smoke.sp benches/input_window.sp
 
 benches/smoke.sp: benches/gen_smoke.py draintimer/deck.py draintimer/stimulus.py
 	$(PYTHON) benches/gen_smoke.py
+
+benches/input_window.sp: benches/gen_input_window.py draintimer/deck.py
+	$(PYTHON) benches/gen_input_window.py
 
 spice/array.sp: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py

@@ -18,26 +18,93 @@ xck2d CLKB CLKI VDD VSS inverter
 cclk  CLKI VSS 10f
 
 * ------------------------------------------------------------------
+* Input delay
+* ------------------------------------------------------------------
+* Four inverters on every input match the clock tree and the flip-flop's
+* own clock inverter, so an input may change at the CLK edge itself.
+
+xiden1      EN       EN_1     VDD VSS inverter
+xiden2      EN_1     EN_2     VDD VSS inverter
+xiden3      EN_2     EN_3     VDD VSS inverter
+xiden4      EN_3     EN_D     VDD VSS inverter
+xidwe1      WE       WE_1     VDD VSS inverter
+xidwe2      WE_1     WE_2     VDD VSS inverter
+xidwe3      WE_2     WE_3     VDD VSS inverter
+xidwe4      WE_3     WE_D     VDD VSS inverter
+xida01      A0       A0_1     VDD VSS inverter
+xida02      A0_1     A0_2     VDD VSS inverter
+xida03      A0_2     A0_3     VDD VSS inverter
+xida04      A0_3     A0_D     VDD VSS inverter
+xida11      A1       A1_1     VDD VSS inverter
+xida12      A1_1     A1_2     VDD VSS inverter
+xida13      A1_2     A1_3     VDD VSS inverter
+xida14      A1_3     A1_D     VDD VSS inverter
+xida21      A2       A2_1     VDD VSS inverter
+xida22      A2_1     A2_2     VDD VSS inverter
+xida23      A2_2     A2_3     VDD VSS inverter
+xida24      A2_3     A2_D     VDD VSS inverter
+xida31      A3       A3_1     VDD VSS inverter
+xida32      A3_1     A3_2     VDD VSS inverter
+xida33      A3_2     A3_3     VDD VSS inverter
+xida34      A3_3     A3_D     VDD VSS inverter
+xida41      A4       A4_1     VDD VSS inverter
+xida42      A4_1     A4_2     VDD VSS inverter
+xida43      A4_2     A4_3     VDD VSS inverter
+xida44      A4_3     A4_D     VDD VSS inverter
+xida51      A5       A5_1     VDD VSS inverter
+xida52      A5_1     A5_2     VDD VSS inverter
+xida53      A5_2     A5_3     VDD VSS inverter
+xida54      A5_3     A5_D     VDD VSS inverter
+xiddin01    DIN0     DIN0_1   VDD VSS inverter
+xiddin02    DIN0_1   DIN0_2   VDD VSS inverter
+xiddin03    DIN0_2   DIN0_3   VDD VSS inverter
+xiddin04    DIN0_3   DIN0_D   VDD VSS inverter
+xiddin11    DIN1     DIN1_1   VDD VSS inverter
+xiddin12    DIN1_1   DIN1_2   VDD VSS inverter
+xiddin13    DIN1_2   DIN1_3   VDD VSS inverter
+xiddin14    DIN1_3   DIN1_D   VDD VSS inverter
+xiddin21    DIN2     DIN2_1   VDD VSS inverter
+xiddin22    DIN2_1   DIN2_2   VDD VSS inverter
+xiddin23    DIN2_2   DIN2_3   VDD VSS inverter
+xiddin24    DIN2_3   DIN2_D   VDD VSS inverter
+xiddin31    DIN3     DIN3_1   VDD VSS inverter
+xiddin32    DIN3_1   DIN3_2   VDD VSS inverter
+xiddin33    DIN3_2   DIN3_3   VDD VSS inverter
+xiddin34    DIN3_3   DIN3_D   VDD VSS inverter
+xidtrim01   TRIM0    TRIM0_1  VDD VSS inverter
+xidtrim02   TRIM0_1  TRIM0_2  VDD VSS inverter
+xidtrim03   TRIM0_2  TRIM0_3  VDD VSS inverter
+xidtrim04   TRIM0_3  TRIM0_D  VDD VSS inverter
+xidtrim11   TRIM1    TRIM1_1  VDD VSS inverter
+xidtrim12   TRIM1_1  TRIM1_2  VDD VSS inverter
+xidtrim13   TRIM1_2  TRIM1_3  VDD VSS inverter
+xidtrim14   TRIM1_3  TRIM1_D  VDD VSS inverter
+xidtrim21   TRIM2    TRIM2_1  VDD VSS inverter
+xidtrim22   TRIM2_1  TRIM2_2  VDD VSS inverter
+xidtrim23   TRIM2_2  TRIM2_3  VDD VSS inverter
+xidtrim24   TRIM2_3  TRIM2_D  VDD VSS inverter
+
+* ------------------------------------------------------------------
 * Input flip-flops
 * ------------------------------------------------------------------
 * ICLK is the EN flip-flop itself, so it is set only by a CLK edge and
 * its clock-to-Q matches the address flip-flops that it must follow.
 
-xfen EN    CLKI RST ICLK VDD VSS dff
-xfwe WE    CLKI VSS WEQ  VDD VSS dff
-xfa0 A0    CLKI VSS AQ0  VDD VSS dff
-xfa1 A1    CLKI VSS AQ1  VDD VSS dff
-xfa2 A2    CLKI VSS AQ2  VDD VSS dff
-xfa3 A3    CLKI VSS AQ3  VDD VSS dff
-xfa4 A4    CLKI VSS AQ4  VDD VSS dff
-xfa5 A5    CLKI VSS AQ5  VDD VSS dff
-xfd0 DIN0  CLKI VSS DQ0  VDD VSS dff
-xfd1 DIN1  CLKI VSS DQ1  VDD VSS dff
-xfd2 DIN2  CLKI VSS DQ2  VDD VSS dff
-xfd3 DIN3  CLKI VSS DQ3  VDD VSS dff
-xft0 TRIM0 CLKI VSS TQ0  VDD VSS dff
-xft1 TRIM1 CLKI VSS TQ1  VDD VSS dff
-xft2 TRIM2 CLKI VSS TQ2  VDD VSS dff
+xfen  EN_D     CLKI RST  ICLK  VDD VSS dff
+xfwe  WE_D     CLKI VSS  WEQ   VDD VSS dff
+xfa0  A0_D     CLKI VSS  AQ0   VDD VSS dff
+xfa1  A1_D     CLKI VSS  AQ1   VDD VSS dff
+xfa2  A2_D     CLKI VSS  AQ2   VDD VSS dff
+xfa3  A3_D     CLKI VSS  AQ3   VDD VSS dff
+xfa4  A4_D     CLKI VSS  AQ4   VDD VSS dff
+xfa5  A5_D     CLKI VSS  AQ5   VDD VSS dff
+xfd0  DIN0_D   CLKI VSS  DQ0   VDD VSS dff
+xfd1  DIN1_D   CLKI VSS  DQ1   VDD VSS dff
+xfd2  DIN2_D   CLKI VSS  DQ2   VDD VSS dff
+xfd3  DIN3_D   CLKI VSS  DQ3   VDD VSS dff
+xft0  TRIM0_D  CLKI VSS  TQ0   VDD VSS dff
+xft1  TRIM1_D  CLKI VSS  TQ1   VDD VSS dff
+xft2  TRIM2_D  CLKI VSS  TQ2   VDD VSS dff
 
 * ------------------------------------------------------------------
 * Precharge release
