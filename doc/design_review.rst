@@ -138,10 +138,11 @@ The cases are listed in the following table.
        or capture the next address.
      - The port table gives 0.5 ns setup and 0.1 ns hold. EN is
        captured in a flip-flop whose output is ICLK, so nothing is
-       gated by EN directly. The input flip-flops keep the old value
-       when D falls at the CLK pin's own edge at ss_cold and ff_hot
-       (control block alone, with the bench's input buffers).
-     - smoke, pattern and access drive every input valid only from
+       gated by EN directly. The case did fail at first (a hold race
+       at ss, see the design failures), and every input now passes
+       four inverters before its flip-flop.
+     - input_window row at every corner (control block), and smoke,
+       pattern and access, which drive every input valid only from
        0.5 ns before to 0.1 ns after the CLK edge, with the complement
        outside that window.
    * - S2

@@ -34,3 +34,21 @@ master's keeper, a NOR of the inverted node and the reset, so the
 master stores a 0 while the reset is high. A transient of the
 flip-flop at tt with the reset pulsed and released while CLK is high
 leaves Q at 0 until the next rising edge, which captures D again.
+
+3 Input hold race at ss
+-----------------------
+
+With every input held only from 0.5 ns before to 0.1 ns after the CLK
+edge, the first whole-macro search at ss, 1.80 V and 27 C never set
+ICLK, so the macro did nothing. The inputs reached the flip-flops
+straight from the pins, while CLK passed the clock tree and the
+flip-flop's own clock inverter before the master closed, so EN had
+already fallen to its complement when the master shut. A run of the
+control block alone with the bench's input buffers failed the same way
+at tt and ss. Every input now passes four inverters before its
+flip-flop. The control block then captures every input at 0.5 ns setup
+with 0.1 ns and 0.05 ns hold, and at 0.3 ns setup with 0.1 ns hold, at
+tt, ss (1.80 V 27 C, 1.62 V -40 C, 1.62 V 105 C), ff (1.98 V 105 C,
+1.62 V -40 C), fs (1.62 V 105 C) and sf (1.98 V -40 C). With zero hold
+it still captures the later value at every one of them, so the hold
+margin is between 50 and 100 ps. The input_window row keeps the case.
