@@ -33,13 +33,16 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 # Generated benches
 # ------------------------------------------------------------------
 
-benches: benches/smoke.sp benches/input_window.sp
+benches: benches/smoke.sp benches/input_window.sp benches/power_up.sp
 
 benches/smoke.sp: benches/gen_smoke.py draintimer/deck.py draintimer/stimulus.py
 	$(PYTHON) benches/gen_smoke.py
 
 benches/input_window.sp: benches/gen_input_window.py draintimer/deck.py
 	$(PYTHON) benches/gen_input_window.py
+
+benches/power_up.sp: benches/gen_power_up.py draintimer/deck.py
+	$(PYTHON) benches/gen_power_up.py
 
 spice/array.sp: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py

@@ -70,19 +70,20 @@ A die that passes no code is rejected. The benches use the same search, on the s
 
 ## 5 Results
 
-The figures below come from schematic transistor runs with the kit's combined models and estimated wire loads. Nothing is drawn yet, so no figure is from an extracted layout, and the macro has no model yet. Each figure names the `signoff sim` run that made it.
+The figures below come from schematic transistor runs with the kit's combined models and estimated wire loads, made on 2026-12-25 with `signoff sim signoff/draintimer.toml BENCH --corner CORNER`. Nothing is drawn yet, so no figure is from an extracted layout, and the macro has no model yet. Timing figures are after the trim search, which stored code 1 at every corner.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| rw_typical (four words, code 7) | 0 errors | 0 errors | tt | `signoff sim signoff/draintimer.toml smoke --corner tt`, schematic |
-| read_access after trim | at most 4.0 ns | 1.29 ns (code 1) | tt | `signoff sim signoff/draintimer.toml access --corner tt`, schematic |
-| write_time | at most 1.0 ns | 0.245 ns | tt | same access run, schematic |
-| access_code7 (own row) | at most 4.0 ns | 1.55 ns | tt | same access run, schematic |
-| read_access_stretch | at most 2.5 ns | 1.29 ns | tt | same access run, schematic |
-| sa_offset_sigma | at most 12 mV | 7.34 mV (40 samples) | tt | `signoff sim signoff/draintimer.toml offset --corner tt`, schematic |
-| supply_current | at most 0.4 mA | 0.290 mA | tt | `signoff sim signoff/draintimer.toml power --corner tt`, schematic |
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| rw_typical, four words at code 7 | 0 errors | 0 | | | | | smoke |
+| read_access after trim | at most 4.0 ns | 1.29 | 1.94 | 0.96 | 1.69 | 1.06 | access |
+| write_time | at most 1.0 ns | 0.245 | 0.359 | 0.198 | 0.378 | 0.189 | access |
+| access_code7 (own row) | at most 4.0 ns | 1.55 | 2.18 | 1.20 | 2.08 | 1.21 | access |
+| read_access_stretch | at most 2.5 ns | 1.29 | | | | | access |
+| input_window (own row) | 0 errors | 0 | 0 | 0 | 0 | 0 | input_window |
+| sa_offset_sigma, 40 samples | at most 12 mV | 7.34 | | | | | offset |
+| supply_current | at most 0.4 mA | 0.290 | | | | | power |
 
-Rows at the other corners, and those not met or not built, are judged by `signoff run signoff/draintimer.toml`, and what is still open is listed in signoff/pending.
+Rows that these runs did not reach, and those not met or not built, are judged by `signoff run signoff/draintimer.toml`, and what is still open is listed in signoff/pending.
 
 ## 6 Building and testing
 
