@@ -52,3 +52,30 @@ tt, ss (1.80 V 27 C, 1.62 V -40 C, 1.62 V 105 C), ff (1.98 V 105 C,
 1.62 V -40 C), fs (1.62 V 105 C) and sf (1.98 V -40 C). With zero hold
 it still captures the later value at every one of them, so the hold
 margin is between 50 and 100 ps. The input_window row keeps the case.
+
+4 Split at the stored code below 100 mV
+---------------------------------------
+
+Every die passed code 0 in the trim search, so the stored code was 1,
+and the whole macro split 111 to 142 mV at code 1 at tt and 95 to
+100 mV at ss_cold, which leaves nothing for mismatch. The column slice
+of the split bench gave 45 to 82 mV at tt in its first two mismatch
+samples. Three causes were found in the waveforms and mended.
+
+- The column mux pfet of 0.84 um and the data line of about 40 fF
+  (sense-amplifier gates included) formed a time constant of some
+  200 ps, so at ss_cold the data lines split 91 mV when the bitlines
+  had split 330 mV. The mux pfets are now 2.0/0.15 um, and three NAND2
+  share each SELB line.
+- One code step was about 40 ps, too short for 100 mV. The trim
+  delay's unit capacitors are now 3.0/1.0 um instead of 1.0/1.0 um.
+- The column select and write enable loaded WLEN, which delayed the
+  wordlines by 40 ps once the select NANDs were tripled. They now
+  take a copy of WLEN from their own two inverters.
+
+Two inverters were then added behind the replica detector, because
+the mismatch of the decode path, replica and trim delay, estimated at
+about 37 mV of split at ss_cold, would have taken the weakest of 40
+samples below 100 mV. The whole macro at nominal process now splits
+280 to 302 mV at code 1 at ss_cold and 437 to 454 mV at fs_hot, and
+227 to 245 mV already at code 0 at tt.

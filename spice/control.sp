@@ -135,9 +135,16 @@ xdm4b DM3   WLEN VDD VSS inverter
 xdm4c DM3   WLEN VDD VSS inverter
 cwlen WLEN  VSS 8f
 
+* separate copy for the column select and write enable, so their twelve
+* NAND2 inputs do not slow the wordlines
+xdm5a DM3   WLENC VDD VSS inverter
+xdm5b DM3   WLENC VDD VSS inverter
+cwlenc WLENC VSS 8f
+
 * ------------------------------------------------------------------
 * Column select
 * ------------------------------------------------------------------
+* SELB drives the wide mux pfets of four groups, so three NAND2 share it.
 
 xca0  AQ0 AQ0B VDD VSS inverter
 xca1  AQ1 AQ1B VDD VSS inverter
@@ -149,10 +156,18 @@ xcp0i C0B C0 VDD VSS inverter
 xcp1i C1B C1 VDD VSS inverter
 xcp2i C2B C2 VDD VSS inverter
 xcp3i C3B C3 VDD VSS inverter
-xcs0n C0 WLEN SELB0 VDD VSS nand2
-xcs1n C1 WLEN SELB1 VDD VSS nand2
-xcs2n C2 WLEN SELB2 VDD VSS nand2
-xcs3n C3 WLEN SELB3 VDD VSS nand2
+xcs0n  C0 WLENC SELB0 VDD VSS nand2
+xcs0m  C0 WLENC SELB0 VDD VSS nand2
+xcs0o  C0 WLENC SELB0 VDD VSS nand2
+xcs1n  C1 WLENC SELB1 VDD VSS nand2
+xcs1m  C1 WLENC SELB1 VDD VSS nand2
+xcs1o  C1 WLENC SELB1 VDD VSS nand2
+xcs2n  C2 WLENC SELB2 VDD VSS nand2
+xcs2m  C2 WLENC SELB2 VDD VSS nand2
+xcs2o  C2 WLENC SELB2 VDD VSS nand2
+xcs3n  C3 WLENC SELB3 VDD VSS nand2
+xcs3m  C3 WLENC SELB3 VDD VSS nand2
+xcs3o  C3 WLENC SELB3 VDD VSS nand2
 xcs0a SELB0 SEL0 VDD VSS inverter
 xcs0b SELB0 SEL0 VDD VSS inverter
 xcs1a SELB1 SEL1 VDD VSS inverter
@@ -174,7 +189,7 @@ cselb3 SELB3 VSS 8f
 * Write enable and read select
 * ------------------------------------------------------------------
 
-xwen1  WEQ  WLEN WENB VDD VSS nand2
+xwen1  WEQ  WLENC WENB VDD VSS nand2
 xwen2a WENB WEN  VDD VSS inverter
 xwen2b WENB WEN  VDD VSS inverter
 cwen   WEN  VSS  8f

@@ -33,9 +33,12 @@ xrd15 RBL RBLB VSS VDD VSS bitcell
 crbl  RBL  VSS 5f
 crblb RBLB VSS 5f
 
-* detector, two inverters to drive the four trim delays
-xdeta RBL RBL_DET VDD VSS inverter
-xdetb RBL RBL_DET VDD VSS inverter
+* detector, then two inverters of delay so code 1 splits over 100 mV
+* at ss_cold, and two in parallel to drive the four trim delays
+xdet1 RBL  DET1    VDD VSS inverter
+xdet2 DET1 DET2    VDD VSS inverter
+xdeta DET2 RBL_DET VDD VSS inverter
+xdetb DET2 RBL_DET VDD VSS inverter
 cdet RBL_DET VSS 8f
 
 .ends replica_column

@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=DLB}
 T {0.84/0.15: nfet passes the write low} 560 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 40 0 0 {name=MPL
 L=0.15
-W=0.84
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,10 +83,10 @@ N 220 40 320 40 {lab=VDD}
 C {devices/lab_pin.sym} 320 40 0 1 {name=l11 lab=VDD}
 N 220 70 220 100 {lab=BL}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l12 lab=BL}
-T {0.84/0.15: pfet passes the read split near VDD} 140 115 0 0 0.2 0.2 {}
+T {2.0/0.15: pfet passes the read split near VDD, so DL follows BL} 140 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 40 0 0 {name=MPR
 L=0.15
-W=0.84
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,4 +106,4 @@ N 640 40 740 40 {lab=VDD}
 C {devices/lab_pin.sym} 740 40 0 1 {name=l15 lab=VDD}
 N 640 70 640 100 {lab=BLB}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l16 lab=BLB}
-T {0.84/0.15: pfet passes the read split near VDD} 560 115 0 0 0.2 0.2 {}
+T {2.0/0.15: pfet passes the read split near VDD, so DL follows BL} 560 115 0 0 0.2 0.2 {}

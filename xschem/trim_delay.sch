@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 2740 340 0 1 {name=l68 lab=N1}
 T {1.0/0.15: low-resistance switch to the gate cap} 2660 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MC0_0
 L=1.0
-W=1.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -427,10 +427,10 @@ N 220 520 320 520 {lab=VSS}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l71 lab=VSS}
 N 220 550 220 580 {lab=VSS}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l72 lab=VSS}
-T {1.0/1.0: unit gate cap, bit 0 has 1} 140 595 0 0 0.2 0.2 {}
+T {3.0/1.0: unit gate cap, first step over 60 ps at tt} 140 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 520 0 0 {name=MC1_0
 L=1.0
-W=1.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -450,10 +450,10 @@ N 640 520 740 520 {lab=VSS}
 C {devices/lab_pin.sym} 740 520 0 1 {name=l75 lab=VSS}
 N 640 550 640 580 {lab=VSS}
 C {devices/lab_pin.sym} 640 580 0 1 {name=l76 lab=VSS}
-T {1.0/1.0: unit gate cap, bit 1 has 2} 560 595 0 0 0.2 0.2 {}
+T {3.0/1.0: unit gate cap, bit 1 has 2} 560 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MC1_1
 L=1.0
-W=1.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -473,10 +473,10 @@ N 1060 520 1160 520 {lab=VSS}
 C {devices/lab_pin.sym} 1160 520 0 1 {name=l79 lab=VSS}
 N 1060 550 1060 580 {lab=VSS}
 C {devices/lab_pin.sym} 1060 580 0 1 {name=l80 lab=VSS}
-T {1.0/1.0: unit gate cap, bit 1 has 2} 980 595 0 0 0.2 0.2 {}
+T {3.0/1.0: unit gate cap, bit 1 has 2} 980 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=MC2_0
 L=1.0
-W=1.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -496,10 +496,10 @@ N 1480 520 1580 520 {lab=VSS}
 C {devices/lab_pin.sym} 1580 520 0 1 {name=l83 lab=VSS}
 N 1480 550 1480 580 {lab=VSS}
 C {devices/lab_pin.sym} 1480 580 0 1 {name=l84 lab=VSS}
-T {1.0/1.0: unit gate cap, bit 2 has 4} 1400 595 0 0 0.2 0.2 {}
+T {3.0/1.0: unit gate cap, bit 2 has 4} 1400 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 520 0 0 {name=MC2_1
 L=1.0
-W=1.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,10 +519,10 @@ N 1900 520 2000 520 {lab=VSS}
 C {devices/lab_pin.sym} 2000 520 0 1 {name=l87 lab=VSS}
 N 1900 550 1900 580 {lab=VSS}
 C {devices/lab_pin.sym} 1900 580 0 1 {name=l88 lab=VSS}
-T {1.0/1.0: unit gate cap, bit 2 has 4} 1820 595 0 0 0.2 0.2 {}
+T {3.0/1.0: unit gate cap, bit 2 has 4} 1820 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 520 0 0 {name=MC2_2
 L=1.0
-W=1.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -542,10 +542,10 @@ N 2320 520 2420 520 {lab=VSS}
 C {devices/lab_pin.sym} 2420 520 0 1 {name=l91 lab=VSS}
 N 2320 550 2320 580 {lab=VSS}
 C {devices/lab_pin.sym} 2320 580 0 1 {name=l92 lab=VSS}
-T {1.0/1.0: unit gate cap, bit 2 has 4} 2240 595 0 0 0.2 0.2 {}
+T {3.0/1.0: unit gate cap, bit 2 has 4} 2240 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 520 0 0 {name=MC2_3
 L=1.0
-W=1.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -565,4 +565,4 @@ N 2740 520 2840 520 {lab=VSS}
 C {devices/lab_pin.sym} 2840 520 0 1 {name=l95 lab=VSS}
 N 2740 550 2740 580 {lab=VSS}
 C {devices/lab_pin.sym} 2740 580 0 1 {name=l96 lab=VSS}
-T {1.0/1.0: unit gate cap, bit 2 has 4} 2660 595 0 0 0.2 0.2 {}
+T {3.0/1.0: unit gate cap, bit 2 has 4} 2660 595 0 0 0.2 0.2 {}
