@@ -83,6 +83,10 @@ The figures below come from schematic transistor runs with the kit's combined mo
 | sa_offset_sigma, 40 samples | at most 12 mV | 7.34 | | | | | offset |
 | supply_current | at most 0.4 mA | 0.290 | | | | | power |
 
+Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. It is drawn by doc/plot_access.py from the waveform of the access bench at tt (schematic).
+
+![Read, write and read of word 63 at tt](doc/access_tt.png)
+
 Rows that these runs did not reach, and those not met or not built, are judged by `signoff run signoff/draintimer.toml`, and what is still open is listed in signoff/pending.
 
 ## 6 Building and testing
