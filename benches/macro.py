@@ -21,6 +21,7 @@ NEAR         = 0
 ALL_ONES     = 2 ** DATA_BITS - 1
 OUTPUTS      = [f"v(dout{bit})" for bit in range(DATA_BITS)]
 SUPPLY       = "i(vsupply)"
+TRTOL        = 0.5
 
 # One device whose mismatch draw every run of a sample prints, so the
 # search and the measurement are shown to see the same die.
@@ -36,11 +37,17 @@ def far_cell():
 # Deck
 # ------------------------------------------------------------------
 
-def macro_deck(title, header, netlist, stimulus, vectors, table):
+def macro_deck(title, header, netlist, stimulus, vectors, table, accurate=False):
     probes = " ".join(vectors)
     lines = [title, "", f".include {header}", f".include {netlist}"]
     lines += deck.levels(runner.ROOT / "spice") + [""] + deck.fixture()
     lines += ["", "* input sources"] + stimulus.sources(high="{vdd}")
+
+    # At the default truncation error a split in the first 100 ps after
+    # the wordline read 40 mV high, so timing runs take the tighter one.
+    # Runs that only read DOUT keep the default, which is faster.
+    if accurate:
+        lines += ["", f".option trtol={TRTOL}"]
     lines += ["", ".control", f"save {probes}",
               f"tran 100p {stimulus.stop_time():.6e}",
               f"let delvto_probe = {PROBE}",
@@ -59,13 +66,14 @@ class Die:
             runner.header_at(conditions.header.read_text(), runner.TRIM_VDD, runner.TRIM_TEMP))
         self.draws = {}
 
-    def simulate(self, name, cycles, code, vectors, at_trim=False, period=PERIOD):
+    def simulate(self, name, cycles, code, vectors, at_trim=False, period=PERIOD,
+                 accurate=False):
         vdd = runner.TRIM_VDD if at_trim else self.conditions.vdd
         header = self.search_header if at_trim else self.conditions.header
         stimulus = Stimulus(cycles, period, vdd, trim=code, window=(SETUP, HOLD))
         table = f"{name}.txt"
         text = macro_deck(f"draintimer {name}", header, self.conditions.netlist, stimulus,
-                          vectors, table)
+                          vectors, table, accurate)
         log, wave = runner.run_wave(text, self.folder, name, table)
         self.draws[name] = runner.printed(log, "delvto_probe")
         return stimulus, wave, vdd
@@ -125,7 +133,7 @@ def access(die):
 
     figures = {}
     for name, used in (("access", code), ("access_code7", search.TOP_CODE)):
-        stimulus, wave, vdd = die.simulate(name, cycles, used, vectors)
+        stimulus, wave, vdd = die.simulate(name, cycles, used, vectors, accurate=True)
         if die.errors(stimulus, wave, vdd):
             raise MeasurementError(f"{name} run at code {used} read wrong data")
         edges = stimulus.edges()

@@ -67,8 +67,8 @@ The cases are listed in the following table.
    * - L2
      - high
      - Large code steps pushed access at code 7 past 4.0 ns.
-     - Code steps are about 40 ps at tt, and access is held at code 7.
-     - access_code7 row of the project's own (1.546 ns at tt).
+     - Access is held at code 7 by a row of the project's own.
+     - access_code7 row of the project's own.
    * - L3
      - medium
      - The skewed corners sat at their mild temperatures, and the
@@ -94,18 +94,23 @@ The cases are listed in the following table.
      - A 1.1 ns wordline-to-SAE path discharged the bitline fully at
        every code.
      - RWL starts at ICLK and leads the decoded wordline by the dummy
-       decode path. At code 0, SAE rises about 60 ps after the
-       farthest wordline.
-     - split and access at every corner. At tt the code-0 split is 62
-       to 78 mV, above the 0 to 50 mV that the plan aims at.
+       decode path, and the code steps are delays of known picoseconds.
+       The code-0 split is still open. To hold 100 mV at the stored
+       code in every sample, two inverters were added behind the
+       replica detector (see the design failures), and code 0 now
+       splits about 160 mV in the slice and 230 mV in the whole macro
+       at tt, far above the 0 to 50 mV that the plan aims at.
+     - split and access at every corner.
    * - B2
      - high
      - A weak cell at ss_cold split 85 mV at code 1, and every sample
        chose one code.
-     - Each code step adds about 40 ps, which is more than 100 mV of
-       split at tt.
+     - Each code step now adds 64 to 106 ps at tt (3.0/1.0 um unit
+       capacitors). This case is still open, because every sample run
+       so far stops the search at code 0, so the first passing codes
+       cannot size the range.
      - bl_split. The make target that records every sample's first
-       passing code is not built yet.
+       passing code is not built yet (pending as trim_range).
    * - B3
      - high
      - An input pair sized from the bare matching constant gave 13.7 mV
