@@ -70,18 +70,24 @@ A die that passes no code is rejected. The benches use the same search, on the s
 
 ## 5 Results
 
-The figures below come from schematic transistor runs with the kit's combined models and estimated wire loads, made on 2026-12-25 with `signoff sim signoff/draintimer.toml BENCH --corner CORNER`. Nothing is drawn yet, so no figure is from an extracted layout, and the macro has no model yet. Timing figures are after the trim search, which stored code 1 at every corner.
+The figures below come from schematic transistor runs with the kit's combined models and estimated wire loads, made by `signoff run signoff/draintimer.toml` in a CI run on a clean clone on 2026-12-25. Nothing is drawn yet, so no figure is from an extracted layout, and the macro has no model yet. Timing figures are after the trim search, which stored code 1 at every corner and in every mismatch sample. Rows with samples give the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Bench |
 |---|---|---|---|---|---|---|---|
 | rw_typical, four words at code 7 | 0 errors | 0 | | | | | smoke |
-| read_access after trim | at most 4.0 ns | 1.29 | 1.94 | 0.96 | 1.69 | 1.06 | access |
-| write_time | at most 1.0 ns | 0.245 | 0.359 | 0.198 | 0.378 | 0.189 | access |
-| access_code7 (own row) | at most 4.0 ns | 1.55 | 2.18 | 1.20 | 2.08 | 1.21 | access |
-| read_access_stretch | at most 2.5 ns | 1.29 | | | | | access |
-| input_window (own row) | 0 errors | 0 | 0 | 0 | 0 | 0 | input_window |
-| sa_offset_sigma, 40 samples | at most 12 mV | 7.34 | | | | | offset |
-| supply_current | at most 0.4 mA | 0.290 | | | | | power |
+| checkerboard, 64 words at 100 MHz | 0 errors | 0 | 0 | 0 | 0 | 0 | pattern |
+| checkerboard_inverse | 0 errors | 0 | | | | | pattern |
+| read_access after trim (ns) | at most 4.0 | 1.29 | 1.96 | 0.99 | 1.69 | 1.07 | access |
+| write_time (ns) | at most 1.0 | 0.227 | 0.337 | 0.179 | 0.372 | 0.165 | access |
+| access_code7, own row (ns) | at most 4.0 | 1.90 | 2.58 | 1.56 | 2.68 | 1.44 | access |
+| bl_split, worst of 40 samples (mV) | at least 100 | 189 | 86 (missed) | 263 | 183 | 158 of 39, one sample read wrong data (missed) | split |
+| power_up, own row (ns) | at most 10 | 0 | 0 | 0 | 0 | 0 | power_up |
+
+The bl_split row is not met. At ss_cold one sample split 86 mV when its far cell held 0, and at sf_cold one sample read its far cell, just written to 1, as 0. Both stand in signoff/pending with their reason.
+
+In the same run the sense-amplifier offset sigma was 7.3 mV over 40 samples at tt (limit 12 mV), the average supply current 0.344 mA at tt (limit 0.4 mA), and the input_window row of the project's own gave 0 errors at every corner.
+
+The split and timing runs use a truncation error tolerance (trtol) of 0.5. At the default, a split taken in the first 100 ps after the wordline read about 40 mV high against a run with a 10 ps step at tt. The pattern, smoke, power and search runs only read DOUT or average the supply current, and they keep the default, which is faster.
 
 Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. It is drawn by doc/plot_access.py from the waveform of the access bench at tt (schematic).
 
