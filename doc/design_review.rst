@@ -100,7 +100,9 @@ The cases are listed in the following table.
        replica detector (see the design failures), and code 0 now
        splits about 160 mV in the slice and 230 mV in the whole macro
        at tt, far above the 0 to 50 mV that the plan aims at.
-     - split and access at every corner.
+     - split and access at every corner. bl_split is not met yet. One
+       ss_cold sample split 86 mV, and one sf_cold sample read its far
+       cell wrong, both at the stored code 1 (CI run of 2026-12-25).
    * - B2
      - high
      - A weak cell at ss_cold split 85 mV at code 1, and every sample
