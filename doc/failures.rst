@@ -17,8 +17,8 @@ tt. An nfet passes a high level only to about VDD less its threshold,
 so each capacitor rested near the 50 % point of the falling delay node
 and loaded it only over the end of its swing. The switches are now
 1.0/0.15 um pfets, which let the capacitor follow the node from VDD
-down, and the measured steps at tt are 109, 141, 179, 219, 262, 304,
-347 and 391 ps for codes 0 to 7 (trim_delay alone with the bench
+down. With the 1.0/1.0 um capacitors of that time the delays at tt were
+109, 141, 179, 219, 262, 304, 347 and 391 ps for codes 0 to 7 (trim_delay alone with the bench
 buffer, schematic).
 
 2 Flip-flop set again after its reset

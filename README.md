@@ -56,7 +56,7 @@ The inputs have the following timing against the rising edge of CLK at the macro
 
 A rising CLK with EN high sets the internal clock ICLK, which is the output of the EN flip-flop. ICLK releases the bitline precharge and raises the replica wordline at once. The wordline enable, the column select and the write-driver enable follow ICLK through a dummy decode path, so they open only after the new address has settled.
 
-In a read, the selected cell splits its bitlines while the replica bitline falls. The detector then starts the trimmed delay of each column group, whose DONE raises SAE, and the StrongARM latch with its SR latch drives DOUT. In a write, SAE stays low and DOUT keeps the last read. DONE of group 0, ungated, resets ICLK in reads, and through a write extension of about 0.6 ns in writes. There is no reset pin, and DOUT is undefined until the first read.
+In a read, the selected cell splits its bitlines while the replica bitline falls. The detector then starts the trimmed delay of each column group, whose DONE raises SAE, and the StrongARM latch with its SR latch drives DOUT. In a write, SAE stays low and DOUT keeps the last read. DONE of group 0, ungated, resets ICLK in reads, and through a write extension of 17 inverters in writes (0.6 ns at tt in a run before the last changes to the column mux and trim delay). There is no reset pin, and DOUT is undefined until the first read.
 
 ## 4 Trim procedure
 
@@ -89,7 +89,7 @@ In the same run the sense-amplifier offset sigma was 7.3 mV over 40 samples at t
 
 The split and timing runs use a truncation error tolerance (trtol) of 0.5. At the default, a split taken in the first 100 ps after the wordline read about 40 mV high against a run with a 10 ps step at tt. The pattern, smoke, power and search runs only read DOUT or average the supply current, and they keep the default, which is faster.
 
-Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. It is drawn by doc/plot_access.py from the waveform of the access bench at tt (schematic).
+Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. It is drawn by doc/plot_access.py from the waveform of a `signoff sim` run of the access bench at tt (schematic), made with the final circuit before the access runs took the tighter truncation error.
 
 ![Read, write and read of word 63 at tt](doc/access_tt.png)
 
@@ -105,7 +105,7 @@ Build the leaf netlists and write and read the whole macro at typical:
 make smoke
 ```
 
-Run the unit tests and every sign-off configuration, as CI does (about 70 minutes on 8 cores):
+Run the unit tests and every sign-off configuration, as CI does (77 minutes on 8 cores in the last run):
 
 ```
 bash .ci/run
