@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
 LEAVES := bitcell replica_cell precharge column_mux write_driver sense_amp \
-          trim_delay inverter nand2 nand3 nor2 dff
+          trim_delay inverter nand2 nand3 nor2 wl_driver wl_header dff
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

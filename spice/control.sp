@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .subckt control CLK EN WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 TRIM0 TRIM1 TRIM2
-+ DONE0 ICLK PREB WLEN WEN RD SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
++ DONE0 RWL ICLK PREB WLEN RWLEN CLS WEN RD SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
 + AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 TQ0 TQ1 TQ2 VDD VSS
 
 * ------------------------------------------------------------------
@@ -90,7 +90,7 @@ xidtrim24   TRIM2_3  TRIM2_D  VDD VSS inverter
 * ICLK is the EN flip-flop itself, so it is set only by a CLK edge and
 * its clock-to-Q matches the address flip-flops that it must follow.
 
-xfen  EN_D     CLKI RST  ICLK  VDD VSS dff
+xfen  EN_D     CLKI CLS  ICLK  VDD VSS dff
 xfwe  WE_D     CLKI VSS  WEQ   VDD VSS dff
 xfa0  A0_D     CLKI VSS  AQ0   VDD VSS dff
 xfa1  A1_D     CLKI VSS  AQ1   VDD VSS dff
@@ -107,44 +107,58 @@ xft1  TRIM1_D  CLKI VSS  TQ1   VDD VSS dff
 xft2  TRIM2_D  CLKI VSS  TQ2   VDD VSS dff
 
 * ------------------------------------------------------------------
-* Precharge release
+* Precharge
 * ------------------------------------------------------------------
+* ICLK releases the precharge at once. It returns only when ICLK, the
+* replica wordline, the end of the dummy decode path and WEN are all
+* low, so the bitlines are never pulled up under an open row or mux.
 
-xpb1  ICLK  ICLKB VDD VSS inverter
-xpb1b ICLK  ICLKB VDD VSS inverter
-xpb2a ICLKB PREB  VDD VSS inverter
-xpb2b ICLKB PREB  VDD VSS inverter
-xpb2c ICLKB PREB  VDD VSS inverter
-xpb2d ICLKB PREB  VDD VSS inverter
-xpb2e ICLKB PREB  VDD VSS inverter
-xpb2f ICLKB PREB  VDD VSS inverter
+xpx1a ICLK  RWL   PRX1 VDD VSS nor2
+xpx1b ICLK  RWL   PRX1 VDD VSS nor2
+xpx2a DMD   WEN   PRX2 VDD VSS nor2
+xpx2b DMD   WEN   PRX2 VDD VSS nor2
+xpba  PRX1  PRX2  PREB VDD VSS nand2
+xpbb  PRX1  PRX2  PREB VDD VSS nand2
+xpbc  PRX1  PRX2  PREB VDD VSS nand2
+xpbd  PRX1  PRX2  PREB VDD VSS nand2
+xpbe  PRX1  PRX2  PREB VDD VSS nand2
+xpbf  PRX1  PRX2  PREB VDD VSS nand2
 cpreb PREB  VSS 12f
 
 * ------------------------------------------------------------------
 * Dummy decode path
 * ------------------------------------------------------------------
-* A copy of the address path (complement inverter, predecode NAND2 and
-* inverter) plus one inverter of margin, so WLEN rises only after the
-* predecoded address has settled.
+* RWLEN is tapped after one inverter, so the replica wordline leads the
+* decoded one by the rest of this path. The lead covers the gates of the
+* sense-enable path (detector, code-0 trim delay, SAE gate) and most of
+* the replica discharge, so the wordline opens shortly before SAE.
 
 xdm1  ICLK  DM1  VDD VSS inverter
 xdm2  DM1   DM2  VDD VSS inverter
-xdm3  DM2   VDD  DM3 VDD VSS nand2
-xdm4a DM3   WLEN VDD VSS inverter
-xdm4b DM3   WLEN VDD VSS inverter
-xdm4c DM3   WLEN VDD VSS inverter
-cwlen WLEN  VSS 8f
+xdl1  DM2   DL1  VDD VSS inverter
+xdl2  DL1   DL2  VDD VSS inverter
+xdl3  DL2   DL3  VDD VSS inverter
+xdl4  DL3   DMD  VDD VSS inverter
+xdm3  DMD   VDD  DM3 VDD VSS nand2
 
-* separate copy for the column select and write enable, so their twelve
-* NAND2 inputs do not slow the wordlines
-xdm5a DM3   WLENC VDD VSS inverter
-xdm5b DM3   WLENC VDD VSS inverter
+xwle1 DM3   WLEN  VDD VSS inverter
+xwle2 DM3   WLEN  VDD VSS inverter
+xwle3 DM3   WLEN  VDD VSS inverter
+cwlen WLEN  VSS 8f
+xrwle DM1   RWLEN VDD VSS inverter
+
+* Separate enable for the column select and write enable, so their
+* inputs do not slow the wordlines. It closes on the write extension.
+xwlc1 DM3   DEXT  WLENC VDD VSS nor2
+xwlc2 DM3   DEXT  WLENC VDD VSS nor2
+xwlc3 DM3   DEXT  WLENC VDD VSS nor2
 cwlenc WLENC VSS 8f
 
 * ------------------------------------------------------------------
 * Column select
 * ------------------------------------------------------------------
-* SELB drives the wide mux pfets of four groups, so three NAND2 share it.
+* SELB drives the wide mux pfets of four groups, so three NAND3 share it.
+* RSTRB closes the select in a read, two gates after DONE0.
 
 xca0  AQ0 AQ0B VDD VSS inverter
 xca1  AQ1 AQ1B VDD VSS inverter
@@ -156,18 +170,18 @@ xcp0i C0B C0 VDD VSS inverter
 xcp1i C1B C1 VDD VSS inverter
 xcp2i C2B C2 VDD VSS inverter
 xcp3i C3B C3 VDD VSS inverter
-xcs0n  C0 WLENC SELB0 VDD VSS nand2
-xcs0m  C0 WLENC SELB0 VDD VSS nand2
-xcs0o  C0 WLENC SELB0 VDD VSS nand2
-xcs1n  C1 WLENC SELB1 VDD VSS nand2
-xcs1m  C1 WLENC SELB1 VDD VSS nand2
-xcs1o  C1 WLENC SELB1 VDD VSS nand2
-xcs2n  C2 WLENC SELB2 VDD VSS nand2
-xcs2m  C2 WLENC SELB2 VDD VSS nand2
-xcs2o  C2 WLENC SELB2 VDD VSS nand2
-xcs3n  C3 WLENC SELB3 VDD VSS nand2
-xcs3m  C3 WLENC SELB3 VDD VSS nand2
-xcs3o  C3 WLENC SELB3 VDD VSS nand2
+xcs0n  C0 WLENC RSTRB SELB0 VDD VSS nand3
+xcs0m  C0 WLENC RSTRB SELB0 VDD VSS nand3
+xcs0o  C0 WLENC RSTRB SELB0 VDD VSS nand3
+xcs1n  C1 WLENC RSTRB SELB1 VDD VSS nand3
+xcs1m  C1 WLENC RSTRB SELB1 VDD VSS nand3
+xcs1o  C1 WLENC RSTRB SELB1 VDD VSS nand3
+xcs2n  C2 WLENC RSTRB SELB2 VDD VSS nand3
+xcs2m  C2 WLENC RSTRB SELB2 VDD VSS nand3
+xcs2o  C2 WLENC RSTRB SELB2 VDD VSS nand3
+xcs3n  C3 WLENC RSTRB SELB3 VDD VSS nand3
+xcs3m  C3 WLENC RSTRB SELB3 VDD VSS nand3
+xcs3o  C3 WLENC RSTRB SELB3 VDD VSS nand3
 xcs0a SELB0 SEL0 VDD VSS inverter
 xcs0b SELB0 SEL0 VDD VSS inverter
 xcs1a SELB1 SEL1 VDD VSS inverter
@@ -197,10 +211,9 @@ xrd    WEQ  RD   VDD VSS inverter
 crd    RD   VSS  8f
 
 * ------------------------------------------------------------------
-* ICLK reset
+* ICLK reset and write extension
 * ------------------------------------------------------------------
-* A read ends on DONE of group 0. A write ends on DONE delayed by the
-* extension chain, which must exceed twice the flip time at fs_hot.
+* The extension must exceed twice the flip time at fs_hot.
 
 xext1  DONE0 E1   VDD VSS inverter
 xext2  E1    E2   VDD VSS inverter
@@ -217,9 +230,23 @@ xext12 E11   E12  VDD VSS inverter
 xext13 E12   E13  VDD VSS inverter
 xext14 E13   E14  VDD VSS inverter
 xext15 E14   E15  VDD VSS inverter
-xext16 E15   E16  VDD VSS inverter
-xext17 E16   DEXTB VDD VSS inverter
-xrst1  DONE0 RD   RSTRB VDD VSS nand2
-xrst2  RSTRB DEXTB RST  VDD VSS nand2
+xext16 E15   DEXT VDD VSS inverter
+xext17 DEXT  DEXTB VDD VSS inverter
+
+* CLS closes the wordlines and resets ICLK, two gates after DONE0 in a
+* read. It loads 17 drivers and two headers, so six NAND2 drive it, and
+* their own first stage is kept apart from the twelve select gates.
+xrst1a DONE0 RD    RSTRB VDD VSS nand2
+xrst1b DONE0 RD    RSTRB VDD VSS nand2
+xrst1c DONE0 RD    RSTRB VDD VSS nand2
+xrcl1a DONE0 RD    RCLB  VDD VSS nand2
+xrcl1b DONE0 RD    RCLB  VDD VSS nand2
+xrst2a RCLB  DEXTB CLS   VDD VSS nand2
+xrst2b RCLB  DEXTB CLS   VDD VSS nand2
+xrst2c RCLB  DEXTB CLS   VDD VSS nand2
+xrst2d RCLB  DEXTB CLS   VDD VSS nand2
+xrst2e RCLB  DEXTB CLS   VDD VSS nand2
+xrst2f RCLB  DEXTB CLS   VDD VSS nand2
+ccls   CLS   VSS   8f
 
 .ends control

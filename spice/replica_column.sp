@@ -1,44 +1,65 @@
 * ------------------------------------------------------------------
 * replica_column.sp    replica bitline, wordline driver and detector
 * ------------------------------------------------------------------
-* The replica wordline is driven through the same NAND3 and driver as a
-* decoded wordline, so it leads the wordline by the dummy decode path.
 
-.subckt replica_column ICLK PREB RBL_DET VDD VSS
+.subckt replica_column RWLEN CLS PREB RWL RBL_DET VDD VSS
 
-* replica wordline driver
-xrwn ICLK VDD VDD RWLB VDD VSS nand3
-xrwa RWLB RWL VDD VSS inverter
-xrwb RWLB RWL VDD VSS inverter
+* replica wordline, driven and loaded like a decoded wordline
+xrwn  RWLEN VDD VDD RWLB VDD VSS nand3
+xrwh  CLS   RSUP VDD wl_header
+xrwd  RWLB  CLS  RSUP RWL VDD VSS wl_driver
 crwl RWL VSS 8f
 
-* replica bitline, 2 discharging cells and 14 idle cells
-xpre RBL RBLB PREB VDD precharge
-xrc0  RBL RBLB RWL VDD VSS replica_cell
-xrc1  RBL RBLB RWL VDD VSS replica_cell
-xrd2  RBL RBLB VSS VDD VSS bitcell
-xrd3  RBL RBLB VSS VDD VSS bitcell
-xrd4  RBL RBLB VSS VDD VSS bitcell
-xrd5  RBL RBLB VSS VDD VSS bitcell
-xrd6  RBL RBLB VSS VDD VSS bitcell
-xrd7  RBL RBLB VSS VDD VSS bitcell
-xrd8  RBL RBLB VSS VDD VSS bitcell
-xrd9  RBL RBLB VSS VDD VSS bitcell
-xrd10 RBL RBLB VSS VDD VSS bitcell
-xrd11 RBL RBLB VSS VDD VSS bitcell
-xrd12 RBL RBLB VSS VDD VSS bitcell
-xrd13 RBL RBLB VSS VDD VSS bitcell
-xrd14 RBL RBLB VSS VDD VSS bitcell
-xrd15 RBL RBLB VSS VDD VSS bitcell
-crbl  RBL  VSS 5f
-crblb RBLB VSS 5f
 
-* detector, then two inverters of delay so code 1 splits over 100 mV
-* at ss_cold, and two in parallel to drive the four trim delays
-xdet1 RBL  DET1    VDD VSS inverter
-xdet2 DET1 DET2    VDD VSS inverter
-xdeta DET2 RBL_DET VDD VSS inverter
-xdetb DET2 RBL_DET VDD VSS inverter
-cdet RBL_DET VSS 8f
+* replica bitline, 4 discharging cells and 12 idle cells
+xpre RBL RBLB PREB VDD precharge
+xrc0   RBL RBLB RWL VDD VSS replica_cell
+xrc1   RBL RBLB RWL VDD VSS replica_cell
+xrc2   RBL RBLB RWL VDD VSS replica_cell
+xrc3   RBL RBLB RWL VDD VSS replica_cell
+xrd4   RBL RBLB VSS VDD VSS bitcell
+xrd5   RBL RBLB VSS VDD VSS bitcell
+xrd6   RBL RBLB VSS VDD VSS bitcell
+xrd7   RBL RBLB VSS VDD VSS bitcell
+xrd8   RBL RBLB VSS VDD VSS bitcell
+xrd9   RBL RBLB VSS VDD VSS bitcell
+xrd10  RBL RBLB VSS VDD VSS bitcell
+xrd11  RBL RBLB VSS VDD VSS bitcell
+xrd12  RBL RBLB VSS VDD VSS bitcell
+xrd13  RBL RBLB VSS VDD VSS bitcell
+xrd14  RBL RBLB VSS VDD VSS bitcell
+xrd15  RBL RBLB VSS VDD VSS bitcell
+crbl  RBL  VSS 4.8f
+crblb RBLB VSS 4.8f
+
+* the rest of the wordline load, cells with bitlines held high
+xrl4   VDD VDD RWL VDD VSS bitcell
+xrl5   VDD VDD RWL VDD VSS bitcell
+xrl6   VDD VDD RWL VDD VSS bitcell
+xrl7   VDD VDD RWL VDD VSS bitcell
+xrl8   VDD VDD RWL VDD VSS bitcell
+xrl9   VDD VDD RWL VDD VSS bitcell
+xrl10  VDD VDD RWL VDD VSS bitcell
+xrl11  VDD VDD RWL VDD VSS bitcell
+xrl12  VDD VDD RWL VDD VSS bitcell
+xrl13  VDD VDD RWL VDD VSS bitcell
+xrl14  VDD VDD RWL VDD VSS bitcell
+xrl15  VDD VDD RWL VDD VSS bitcell
+
+* replica data line behind an open mux, loaded like DL
+xrmx0 RBL  RBLB RDL RDLB VDD VSS VDD VSS column_mux
+xrmx1 VDD  VDD  RDL RDLB VSS VDD VDD VSS column_mux
+xrmx2 VDD  VDD  RDL RDLB VSS VDD VDD VSS column_mux
+xrmx3 VDD  VDD  RDL RDLB VSS VDD VDD VSS column_mux
+xrpdl RDL  RDLB PREB VDD precharge
+xrwd  RDL  RDLB VSS VSS VDD VSS write_driver
+xrsa  RDL  RDLB VSS RSAO VDD VSS sense_amp
+crdl  RDL  VSS 3f
+crdlb RDLB VSS 3f
+
+* detector, two inverters in parallel to drive the four trim delays
+xdeta RBL RBL_DET VDD VSS inverter
+xdetb RBL RBL_DET VDD VSS inverter
+cdet  RBL_DET VSS 8f
 
 .ends replica_column

@@ -2,7 +2,7 @@
 * row_decoder.sp    predecoded 4-to-16 row decoder and drivers
 * ------------------------------------------------------------------
 
-.subckt row_decoder A2 A3 A4 A5 WLEN
+.subckt row_decoder A2 A3 A4 A5 WLEN CLS
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS
 
@@ -42,54 +42,42 @@ ch1 H1 VSS 6f
 ch2 H2 VSS 6f
 ch3 H3 VSS 6f
 
-* row gates and wordline drivers, two inverters in parallel each
+* Shared driver supply. CLS turns the header off and pulls the open row
+* low in one gate, so no driver fights the close.
+xhead CLS SUP VDD wl_header
+
+* row gates and wordline drivers
 xr0n  L0 H0 WLEN WLB0  VDD VSS nand3
-xr0a  WLB0  WL0  VDD VSS inverter
-xr0b  WLB0  WL0  VDD VSS inverter
+xr0d WLB0  CLS SUP WL0  VDD VSS wl_driver
 xr1n  L1 H0 WLEN WLB1  VDD VSS nand3
-xr1a  WLB1  WL1  VDD VSS inverter
-xr1b  WLB1  WL1  VDD VSS inverter
+xr1d WLB1  CLS SUP WL1  VDD VSS wl_driver
 xr2n  L2 H0 WLEN WLB2  VDD VSS nand3
-xr2a  WLB2  WL2  VDD VSS inverter
-xr2b  WLB2  WL2  VDD VSS inverter
+xr2d WLB2  CLS SUP WL2  VDD VSS wl_driver
 xr3n  L3 H0 WLEN WLB3  VDD VSS nand3
-xr3a  WLB3  WL3  VDD VSS inverter
-xr3b  WLB3  WL3  VDD VSS inverter
+xr3d WLB3  CLS SUP WL3  VDD VSS wl_driver
 xr4n  L0 H1 WLEN WLB4  VDD VSS nand3
-xr4a  WLB4  WL4  VDD VSS inverter
-xr4b  WLB4  WL4  VDD VSS inverter
+xr4d WLB4  CLS SUP WL4  VDD VSS wl_driver
 xr5n  L1 H1 WLEN WLB5  VDD VSS nand3
-xr5a  WLB5  WL5  VDD VSS inverter
-xr5b  WLB5  WL5  VDD VSS inverter
+xr5d WLB5  CLS SUP WL5  VDD VSS wl_driver
 xr6n  L2 H1 WLEN WLB6  VDD VSS nand3
-xr6a  WLB6  WL6  VDD VSS inverter
-xr6b  WLB6  WL6  VDD VSS inverter
+xr6d WLB6  CLS SUP WL6  VDD VSS wl_driver
 xr7n  L3 H1 WLEN WLB7  VDD VSS nand3
-xr7a  WLB7  WL7  VDD VSS inverter
-xr7b  WLB7  WL7  VDD VSS inverter
+xr7d WLB7  CLS SUP WL7  VDD VSS wl_driver
 xr8n  L0 H2 WLEN WLB8  VDD VSS nand3
-xr8a  WLB8  WL8  VDD VSS inverter
-xr8b  WLB8  WL8  VDD VSS inverter
+xr8d WLB8  CLS SUP WL8  VDD VSS wl_driver
 xr9n  L1 H2 WLEN WLB9  VDD VSS nand3
-xr9a  WLB9  WL9  VDD VSS inverter
-xr9b  WLB9  WL9  VDD VSS inverter
+xr9d WLB9  CLS SUP WL9  VDD VSS wl_driver
 xr10n L2 H2 WLEN WLB10 VDD VSS nand3
-xr10a WLB10 WL10 VDD VSS inverter
-xr10b WLB10 WL10 VDD VSS inverter
+xr10d WLB10 CLS SUP WL10 VDD VSS wl_driver
 xr11n L3 H2 WLEN WLB11 VDD VSS nand3
-xr11a WLB11 WL11 VDD VSS inverter
-xr11b WLB11 WL11 VDD VSS inverter
+xr11d WLB11 CLS SUP WL11 VDD VSS wl_driver
 xr12n L0 H3 WLEN WLB12 VDD VSS nand3
-xr12a WLB12 WL12 VDD VSS inverter
-xr12b WLB12 WL12 VDD VSS inverter
+xr12d WLB12 CLS SUP WL12 VDD VSS wl_driver
 xr13n L1 H3 WLEN WLB13 VDD VSS nand3
-xr13a WLB13 WL13 VDD VSS inverter
-xr13b WLB13 WL13 VDD VSS inverter
+xr13d WLB13 CLS SUP WL13 VDD VSS wl_driver
 xr14n L2 H3 WLEN WLB14 VDD VSS nand3
-xr14a WLB14 WL14 VDD VSS inverter
-xr14b WLB14 WL14 VDD VSS inverter
+xr14d WLB14 CLS SUP WL14 VDD VSS wl_driver
 xr15n L3 H3 WLEN WLB15 VDD VSS nand3
-xr15a WLB15 WL15 VDD VSS inverter
-xr15b WLB15 WL15 VDD VSS inverter
+xr15d WLB15 CLS SUP WL15 VDD VSS wl_driver
 
 .ends row_decoder

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 220 -140 0 1 {name=l4 lab=N1}
 T {0.84/0.15: first stage, equal edges} 140 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -200 0 0 {name=MI2P
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,7 +59,7 @@ N 640 -200 740 -200 {lab=VDD}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l7 lab=VDD}
 N 640 -170 640 -140 {lab=OUT}
 C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=OUT}
-T {1.68/0.15: output stage drives the DONE load} 560 -125 0 0 0.2 0.2 {}
+T {3.36/0.15: output stage, so the close load on DONE of group 0 costs little} 560 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=MB0P
 L=0.15
 W=0.42
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 220 100 0 1 {name=l24 lab=VSS}
 T {0.42/0.15: first stage, minimum pull-down} 140 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MI2N
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,7 +174,7 @@ N 640 40 740 40 {lab=VSS}
 C {devices/lab_pin.sym} 740 40 0 1 {name=l27 lab=VSS}
 N 640 70 640 100 {lab=VSS}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l28 lab=VSS}
-T {0.84/0.15: output stage, half the pfet} 560 115 0 0 0.2 0.2 {}
+T {1.68/0.15: output stage, half the pfet} 560 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 0 {name=MB0N
 L=0.15
 W=0.42
