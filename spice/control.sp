@@ -138,7 +138,11 @@ xdm2  DM1   DM2  VDD VSS inverter
 xdl1  DM2   DL1  VDD VSS inverter
 xdl2  DL1   DL2  VDD VSS inverter
 xdl3  DL2   DL3  VDD VSS inverter
-xdl4  DL3   DMD  VDD VSS inverter
+xdl4  DL3   DL4  VDD VSS inverter
+xdl5  DL4   DL5  VDD VSS inverter
+xdl6  DL5   DL6  VDD VSS inverter
+xdl7  DL6   DL7  VDD VSS inverter
+xdl8  DL7   DMD  VDD VSS inverter
 xdm3  DMD   VDD  DM3 VDD VSS nand2
 
 xwle1 DM3   WLEN  VDD VSS inverter
@@ -234,19 +238,22 @@ xext16 E15   DEXT VDD VSS inverter
 xext17 DEXT  DEXTB VDD VSS inverter
 
 * CLS closes the wordlines and resets ICLK, two gates after DONE0 in a
-* read. It loads 17 drivers and two headers, so six NAND2 drive it, and
+* read. It loads 17 drivers and two headers, so eight NAND2 drive it, and
 * their own first stage is kept apart from the twelve select gates.
 xrst1a DONE0 RD    RSTRB VDD VSS nand2
 xrst1b DONE0 RD    RSTRB VDD VSS nand2
 xrst1c DONE0 RD    RSTRB VDD VSS nand2
 xrcl1a DONE0 RD    RCLB  VDD VSS nand2
 xrcl1b DONE0 RD    RCLB  VDD VSS nand2
+xrcl1c DONE0 RD    RCLB  VDD VSS nand2
 xrst2a RCLB  DEXTB CLS   VDD VSS nand2
 xrst2b RCLB  DEXTB CLS   VDD VSS nand2
 xrst2c RCLB  DEXTB CLS   VDD VSS nand2
 xrst2d RCLB  DEXTB CLS   VDD VSS nand2
 xrst2e RCLB  DEXTB CLS   VDD VSS nand2
 xrst2f RCLB  DEXTB CLS   VDD VSS nand2
+xrst2g RCLB  DEXTB CLS   VDD VSS nand2
+xrst2h RCLB  DEXTB CLS   VDD VSS nand2
 ccls   CLS   VSS   8f
 
 .ends control

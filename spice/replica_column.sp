@@ -11,12 +11,12 @@ xrwd  RWLB  CLS  RSUP RWL VDD VSS wl_driver
 crwl RWL VSS 8f
 
 
-* replica bitline, 4 discharging cells and 12 idle cells
+* replica bitline, 3 discharging cells and 13 idle cells
 xpre RBL RBLB PREB VDD precharge
 xrc0   RBL RBLB RWL VDD VSS replica_cell
 xrc1   RBL RBLB RWL VDD VSS replica_cell
 xrc2   RBL RBLB RWL VDD VSS replica_cell
-xrc3   RBL RBLB RWL VDD VSS replica_cell
+xrd3   RBL RBLB VSS VDD VSS bitcell
 xrd4   RBL RBLB VSS VDD VSS bitcell
 xrd5   RBL RBLB VSS VDD VSS bitcell
 xrd6   RBL RBLB VSS VDD VSS bitcell
@@ -33,6 +33,7 @@ crbl  RBL  VSS 4.8f
 crblb RBLB VSS 4.8f
 
 * the rest of the wordline load, cells with bitlines held high
+xrl3   VDD VDD RWL VDD VSS bitcell
 xrl4   VDD VDD RWL VDD VSS bitcell
 xrl5   VDD VDD RWL VDD VSS bitcell
 xrl6   VDD VDD RWL VDD VSS bitcell

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 220 -140 0 1 {name=l4 lab=N1}
 T {0.84/0.15: first stage, equal edges} 140 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -200 0 0 {name=MI2P
 L=0.15
-W=3.36
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,9 +57,9 @@ N 640 -230 640 -260 {lab=VDD}
 C {devices/lab_pin.sym} 640 -260 0 1 {name=l6 lab=VDD}
 N 640 -200 740 -200 {lab=VDD}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l7 lab=VDD}
-N 640 -170 640 -140 {lab=OUT}
-C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=OUT}
-T {3.36/0.15: output stage, so the close load on DONE of group 0 costs little} 560 -125 0 0 0.2 0.2 {}
+N 640 -170 640 -140 {lab=N2}
+C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=N2}
+T {0.84/0.15: small first buffer, light load on the slow N1 ramp} 560 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=MB0P
 L=0.15
 W=0.42
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 220 100 0 1 {name=l24 lab=VSS}
 T {0.42/0.15: first stage, minimum pull-down} 140 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MI2N
 L=0.15
-W=1.68
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,13 +168,13 @@ spiceprefix=X
 }
 N 600 40 580 40 {lab=N1}
 C {devices/lab_pin.sym} 580 40 0 0 {name=l25 lab=N1}
-N 640 10 640 -20 {lab=OUT}
-C {devices/lab_pin.sym} 640 -20 0 1 {name=l26 lab=OUT}
+N 640 10 640 -20 {lab=N2}
+C {devices/lab_pin.sym} 640 -20 0 1 {name=l26 lab=N2}
 N 640 40 740 40 {lab=VSS}
 C {devices/lab_pin.sym} 740 40 0 1 {name=l27 lab=VSS}
 N 640 70 640 100 {lab=VSS}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l28 lab=VSS}
-T {1.68/0.15: output stage, half the pfet} 560 115 0 0 0.2 0.2 {}
+T {0.42/0.15: small first buffer} 560 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 40 0 0 {name=MB0N
 L=0.15
 W=0.42
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 2740 340 0 1 {name=l68 lab=N1}
 T {1.0/0.15: low-resistance switch to the gate cap} 2660 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MC0_0
 L=1.0
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -427,10 +427,10 @@ N 220 520 320 520 {lab=VSS}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l71 lab=VSS}
 N 220 550 220 580 {lab=VSS}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l72 lab=VSS}
-T {3.0/1.0: unit gate cap, first step over 60 ps at tt} 140 595 0 0 0.2 0.2 {}
+T {2.0/1.0: unit gate cap, one step over 100 mV of split at every corner} 140 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 520 0 0 {name=MC1_0
 L=1.0
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -450,10 +450,10 @@ N 640 520 740 520 {lab=VSS}
 C {devices/lab_pin.sym} 740 520 0 1 {name=l75 lab=VSS}
 N 640 550 640 580 {lab=VSS}
 C {devices/lab_pin.sym} 640 580 0 1 {name=l76 lab=VSS}
-T {3.0/1.0: unit gate cap, bit 1 has 2} 560 595 0 0 0.2 0.2 {}
+T {2.0/1.0: unit gate cap, bit 1 has 2} 560 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MC1_1
 L=1.0
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -473,10 +473,10 @@ N 1060 520 1160 520 {lab=VSS}
 C {devices/lab_pin.sym} 1160 520 0 1 {name=l79 lab=VSS}
 N 1060 550 1060 580 {lab=VSS}
 C {devices/lab_pin.sym} 1060 580 0 1 {name=l80 lab=VSS}
-T {3.0/1.0: unit gate cap, bit 1 has 2} 980 595 0 0 0.2 0.2 {}
+T {2.0/1.0: unit gate cap, bit 1 has 2} 980 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=MC2_0
 L=1.0
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -496,10 +496,10 @@ N 1480 520 1580 520 {lab=VSS}
 C {devices/lab_pin.sym} 1580 520 0 1 {name=l83 lab=VSS}
 N 1480 550 1480 580 {lab=VSS}
 C {devices/lab_pin.sym} 1480 580 0 1 {name=l84 lab=VSS}
-T {3.0/1.0: unit gate cap, bit 2 has 4} 1400 595 0 0 0.2 0.2 {}
+T {2.0/1.0: unit gate cap, bit 2 has 4} 1400 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 520 0 0 {name=MC2_1
 L=1.0
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,10 +519,10 @@ N 1900 520 2000 520 {lab=VSS}
 C {devices/lab_pin.sym} 2000 520 0 1 {name=l87 lab=VSS}
 N 1900 550 1900 580 {lab=VSS}
 C {devices/lab_pin.sym} 1900 580 0 1 {name=l88 lab=VSS}
-T {3.0/1.0: unit gate cap, bit 2 has 4} 1820 595 0 0 0.2 0.2 {}
+T {2.0/1.0: unit gate cap, bit 2 has 4} 1820 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 520 0 0 {name=MC2_2
 L=1.0
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -542,10 +542,10 @@ N 2320 520 2420 520 {lab=VSS}
 C {devices/lab_pin.sym} 2420 520 0 1 {name=l91 lab=VSS}
 N 2320 550 2320 580 {lab=VSS}
 C {devices/lab_pin.sym} 2320 580 0 1 {name=l92 lab=VSS}
-T {3.0/1.0: unit gate cap, bit 2 has 4} 2240 595 0 0 0.2 0.2 {}
+T {2.0/1.0: unit gate cap, bit 2 has 4} 2240 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 520 0 0 {name=MC2_3
 L=1.0
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -565,4 +565,257 @@ N 2740 520 2840 520 {lab=VSS}
 C {devices/lab_pin.sym} 2840 520 0 1 {name=l95 lab=VSS}
 N 2740 550 2740 580 {lab=VSS}
 C {devices/lab_pin.sym} 2740 580 0 1 {name=l96 lab=VSS}
-T {3.0/1.0: unit gate cap, bit 2 has 4} 2660 595 0 0 0.2 0.2 {}
+T {2.0/1.0: unit gate cap, bit 2 has 4} 2660 595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 760 0 0 {name=MT0_0
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 180 760 160 760 {lab=T0}
+C {devices/lab_pin.sym} 160 760 0 0 {name=l2001 lab=T0}
+N 220 730 220 700 {lab=N1}
+C {devices/lab_pin.sym} 220 700 0 1 {name=l2002 lab=N1}
+N 220 760 320 760 {lab=VSS}
+C {devices/lab_pin.sym} 320 760 0 1 {name=l2003 lab=VSS}
+N 220 790 220 820 {lab=C0_0}
+C {devices/lab_pin.sym} 220 820 0 1 {name=l2004 lab=C0_0}
+T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 140 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=MT1_0
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 760 580 760 {lab=T1}
+C {devices/lab_pin.sym} 580 760 0 0 {name=l2005 lab=T1}
+N 640 730 640 700 {lab=N1}
+C {devices/lab_pin.sym} 640 700 0 1 {name=l2006 lab=N1}
+N 640 760 740 760 {lab=VSS}
+C {devices/lab_pin.sym} 740 760 0 1 {name=l2007 lab=VSS}
+N 640 790 640 820 {lab=C1_0}
+C {devices/lab_pin.sym} 640 820 0 1 {name=l2008 lab=C1_0}
+T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 560 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 760 0 0 {name=MT1_1
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1020 760 1000 760 {lab=T1}
+C {devices/lab_pin.sym} 1000 760 0 0 {name=l2009 lab=T1}
+N 1060 730 1060 700 {lab=N1}
+C {devices/lab_pin.sym} 1060 700 0 1 {name=l2010 lab=N1}
+N 1060 760 1160 760 {lab=VSS}
+C {devices/lab_pin.sym} 1160 760 0 1 {name=l2011 lab=VSS}
+N 1060 790 1060 820 {lab=C1_1}
+C {devices/lab_pin.sym} 1060 820 0 1 {name=l2012 lab=C1_1}
+T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 980 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 760 0 0 {name=MT2_0
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1440 760 1420 760 {lab=T2}
+C {devices/lab_pin.sym} 1420 760 0 0 {name=l2013 lab=T2}
+N 1480 730 1480 700 {lab=N1}
+C {devices/lab_pin.sym} 1480 700 0 1 {name=l2014 lab=N1}
+N 1480 760 1580 760 {lab=VSS}
+C {devices/lab_pin.sym} 1580 760 0 1 {name=l2015 lab=VSS}
+N 1480 790 1480 820 {lab=C2_0}
+C {devices/lab_pin.sym} 1480 820 0 1 {name=l2016 lab=C2_0}
+T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 1400 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 760 0 0 {name=MT2_1
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1860 760 1840 760 {lab=T2}
+C {devices/lab_pin.sym} 1840 760 0 0 {name=l2017 lab=T2}
+N 1900 730 1900 700 {lab=N1}
+C {devices/lab_pin.sym} 1900 700 0 1 {name=l2018 lab=N1}
+N 1900 760 2000 760 {lab=VSS}
+C {devices/lab_pin.sym} 2000 760 0 1 {name=l2019 lab=VSS}
+N 1900 790 1900 820 {lab=C2_1}
+C {devices/lab_pin.sym} 1900 820 0 1 {name=l2020 lab=C2_1}
+T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 1820 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 760 0 0 {name=MT2_2
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2280 760 2260 760 {lab=T2}
+C {devices/lab_pin.sym} 2260 760 0 0 {name=l2021 lab=T2}
+N 2320 730 2320 700 {lab=N1}
+C {devices/lab_pin.sym} 2320 700 0 1 {name=l2022 lab=N1}
+N 2320 760 2420 760 {lab=VSS}
+C {devices/lab_pin.sym} 2420 760 0 1 {name=l2023 lab=VSS}
+N 2320 790 2320 820 {lab=C2_2}
+C {devices/lab_pin.sym} 2320 820 0 1 {name=l2024 lab=C2_2}
+T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 2240 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 760 0 0 {name=MT2_3
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2700 760 2680 760 {lab=T2}
+C {devices/lab_pin.sym} 2680 760 0 0 {name=l2025 lab=T2}
+N 2740 730 2740 700 {lab=N1}
+C {devices/lab_pin.sym} 2740 700 0 1 {name=l2026 lab=N1}
+N 2740 760 2840 760 {lab=VSS}
+C {devices/lab_pin.sym} 2840 760 0 1 {name=l2027 lab=VSS}
+N 2740 790 2740 820 {lab=C2_3}
+C {devices/lab_pin.sym} 2740 820 0 1 {name=l2028 lab=C2_3}
+T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 2660 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MI3P
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 180 1000 160 1000 {lab=N2}
+C {devices/lab_pin.sym} 160 1000 0 0 {name=l3001 lab=N2}
+N 220 970 220 940 {lab=VDD}
+C {devices/lab_pin.sym} 220 940 0 1 {name=l3002 lab=VDD}
+N 220 1000 320 1000 {lab=VDD}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l3003 lab=VDD}
+N 220 1030 220 1060 {lab=N3}
+C {devices/lab_pin.sym} 220 1060 0 1 {name=l3004 lab=N3}
+T {1.68/0.15: second buffer, sharpens DONE at slow codes} 140 1075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1000 0 0 {name=MI3N
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 1000 580 1000 {lab=N2}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l3005 lab=N2}
+N 640 970 640 940 {lab=N3}
+C {devices/lab_pin.sym} 640 940 0 1 {name=l3006 lab=N3}
+N 640 1000 740 1000 {lab=VSS}
+C {devices/lab_pin.sym} 740 1000 0 1 {name=l3007 lab=VSS}
+N 640 1030 640 1060 {lab=VSS}
+C {devices/lab_pin.sym} 640 1060 0 1 {name=l3008 lab=VSS}
+T {0.84/0.15: second buffer} 560 1075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MI4P
+L=0.15
+W=3.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1020 1000 1000 1000 {lab=N3}
+C {devices/lab_pin.sym} 1000 1000 0 0 {name=l3009 lab=N3}
+N 1060 970 1060 940 {lab=VDD}
+C {devices/lab_pin.sym} 1060 940 0 1 {name=l3010 lab=VDD}
+N 1060 1000 1160 1000 {lab=VDD}
+C {devices/lab_pin.sym} 1160 1000 0 1 {name=l3011 lab=VDD}
+N 1060 1030 1060 1060 {lab=OUT}
+C {devices/lab_pin.sym} 1060 1060 0 1 {name=l3012 lab=OUT}
+T {3.36/0.15: output stage, so the close load on DONE of group 0 costs little} 980 1075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 0 {name=MI4N
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1440 1000 1420 1000 {lab=N3}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l3013 lab=N3}
+N 1480 970 1480 940 {lab=OUT}
+C {devices/lab_pin.sym} 1480 940 0 1 {name=l3014 lab=OUT}
+N 1480 1000 1580 1000 {lab=VSS}
+C {devices/lab_pin.sym} 1580 1000 0 1 {name=l3015 lab=VSS}
+N 1480 1030 1480 1060 {lab=VSS}
+C {devices/lab_pin.sym} 1480 1060 0 1 {name=l3016 lab=VSS}
+T {1.68/0.15: output stage, half the pfet} 1400 1075 0 0 0.2 0.2 {}

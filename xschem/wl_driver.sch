@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=VSS}
 T {0.84/0.15: holds unselected rows low} 560 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -200 0 0 {name=MC
 L=0.15
-W=1.26
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,4 +81,4 @@ N 1060 -200 1160 -200 {lab=VSS}
 C {devices/lab_pin.sym} 1160 -200 0 1 {name=l11 lab=VSS}
 N 1060 -170 1060 -140 {lab=VSS}
 C {devices/lab_pin.sym} 1060 -140 0 1 {name=l12 lab=VSS}
-T {1.26/0.15: closes the row one gate after CLS} 980 -125 0 0 0.2 0.2 {}
+T {1.68/0.15: closes the row one gate after CLS} 980 -125 0 0 0.2 0.2 {}
