@@ -252,6 +252,193 @@ via2 6.6 $wen_track
 hwire metal3 $wen_track 0 $width $m3_width
 
 # ------------------------------------------------------------------
+# Sense amplifier
+# ------------------------------------------------------------------
+# The input pair is one diffusion of ten fingers, AABBBBAA with a
+# dummy at each end on the tail. Each latch pair is four units in the
+# order set, reset, reset, set between dummies, and an n unit and the
+# p unit below it form one inverter of the latch.
+
+set sa_tail_w   2.0
+set sa_tail_l   0.15
+set sa_in_w     4.0
+set sa_in_l     0.5
+set sa_ln_w     2.0
+set sa_lp_w     2.0
+set sa_latch_l  0.3
+set sa_reset_w  0.84
+set sa_reset_l  0.15
+
+set centre [expr {$width / 2}]
+set unit_pitch 1.5
+
+# tail
+set tail_y [expr {$band_vss_y - 0.205 - 0.2 - 0.165 - 0.275 - $sa_tail_w / 2}]
+device sa_tail nfet_01v8 $centre $tail_y $sa_tail_w $sa_tail_l
+extend sa_tail 1 $band_vss_y
+set sae_top_y [gate_y sa_tail -1]
+set sae_top_x [expr {$centre + 0.3}]
+jog li 0.17 [gate sa_tail 0] $sae_top_y $sae_top_x $sae_top_y
+mcon $sae_top_x $sae_top_y h
+via1 $sae_top_x $sae_top_y h
+via2 $sae_top_x $sae_top_y
+
+# input pair
+set in_y [expr {$sae_top_y - 0.145 - 0.14 - 0.6 - 0.775}]
+device sa_in nfet_01v8 $centre $in_y [expr {$sa_in_w / 4}] $sa_in_l 10
+set com_y [expr {[gate_y sa_in 1] + 0.45}]
+hwire metal1 $com_y [stripe sa_in 0] [stripe sa_in 10] 0.3
+vwire metal1 [left sa_tail] [edge_y sa_tail -1] $com_y 0.23
+foreach k {0 1 3 5 7 9 10} { extend sa_in $k $com_y }
+foreach {k first second} {0 0 1 9 9 10} {
+    gate_tap sa_in $k 1
+    rect metal1 [expr {[stripe sa_in $first] - 0.115}] [expr {[gate_y sa_in 1] - 0.115}] \
+        [expr {[stripe sa_in $second] + 0.115}] $com_y
+}
+gate_bar sa_in 3 6 1
+set inn_x [stripe sa_in 6]
+mcon $inn_x [gate_y sa_in 1] h
+via1 $inn_x [gate_y sa_in 1] h
+vwire metal2 $inn_x [gate_y sa_in 1] $dlb_y
+via2 $inn_x $dlb_y
+
+set inp_y [expr {[gate_y sa_in -1] - 0.35}]
+foreach {first second outer} {1 2 1 8 7 9} {
+    gate_bar sa_in $first $second -1
+    set x [stripe sa_in $outer]
+    jog li 0.17 [gate sa_in $first] [gate_y sa_in -1] [gate sa_in $first] $inp_y $x $inp_y
+    mcon $x $inp_y h
+    via1 $x $inp_y h
+    vwire metal2 $x $inp_y $dl_y
+    via2 $x $dl_y
+}
+
+# drain joins: diffn in metal1, diffp in metal2
+set diffn_y $inp_y
+set diffp_y [expr {$diffn_y - 0.6}]
+set ln_y    [expr {$diffp_y - 1.4}]
+set jog_y   [expr {$ln_y + 0.9}]
+hwire metal1 $diffn_y [stripe sa_in 4] [stripe sa_in 6] 0.26
+hwire metal2 $diffp_y [stripe sa_in 2] [stripe sa_in 8] 0.26
+foreach k {2 8} { via1 [stripe sa_in $k] $diffp_y }
+
+# latch units, n above p
+set lp_y [expr {$ln_y - 3.2}]
+set units {}
+foreach {name offset side} {set1 -1.5 1 reset1 -0.5 1 reset2 0.5 -1 set2 1.5 -1} {
+    set x [expr {$centre + $offset * $unit_pitch}]
+    device sa_n$name nfet_01v8 $x $ln_y [expr {$sa_ln_w / 2}] $sa_latch_l
+    device sa_p$name pfet_01v8 $x $lp_y [expr {$sa_lp_w / 2}] $sa_latch_l
+    set source($name) [expr {$x - $side * 0.295}]
+    set drain($name)  [expr {$x + $side * 0.295}]
+    set tap($name)    [expr {$x - $side * 0.3}]
+    vwire li $x [gate_y sa_n$name -1] [gate_y sa_p$name 1] 0.17
+    vwire metal1 $drain($name) [edge_y sa_n$name -1] [edge_y sa_p$name 1] 0.23
+    lappend units $name
+}
+set dummy_x [list [expr {$centre - 2.5 * $unit_pitch + 0.3}] [expr {$centre + 2.5 * $unit_pitch - 0.3}]]
+foreach x $dummy_x side {l r} {
+    device sa_ndummy$side nfet_01v8 $x $ln_y [expr {$sa_ln_w / 2}] $sa_latch_l
+    device sa_pdummy$side pfet_01v8 $x $lp_y [expr {$sa_lp_w / 2}] $sa_latch_l
+}
+
+# sources from the input drains
+foreach {name k} {set1 2 reset1 4 reset2 6 set2 8} {
+    set x [stripe sa_in $k]
+    jog metal1 0.23 $x [edge_y sa_in -1] $x $jog_y $source($name) $jog_y \
+        $source($name) [edge_y sa_n$name 1]
+}
+
+# cross-coupling: setb in metal2, resetb in metal3
+set setb_y   [expr {$ln_y - 1.2}]
+set resetb_y [expr {$ln_y - 1.9}]
+foreach {name line} {set1 resetb_y set2 resetb_y reset1 setb_y reset2 setb_y} {
+    set y [set $line]
+    hwire li $y $tap($name) [param sa_n$name x] 0.17
+    mcon $tap($name) $y h
+    via1 $tap($name) $y h
+    if {$line eq "resetb_y"} { via2 $tap($name) $y }
+}
+foreach name {set1 set2} { via1 $drain($name) $setb_y h }
+foreach name {reset1 reset2} {
+    via1 $drain($name) $resetb_y h
+    via2 $drain($name) $resetb_y
+}
+hwire metal2 $setb_y $drain(set1) $drain(set2) 0.26
+
+# reset pfets beside the latch, gates on SAE
+set reset_x {0.9 1.9 11.3 12.3}
+foreach name {rsetb rdiffp rdiffn rresetb} x $reset_x {
+    device sa_$name pfet_01v8 $x $lp_y $sa_reset_w $sa_reset_l
+}
+set sa_vdd_y [expr {[gate_y sa_pset1 -1] - 0.165 - 0.2 - 0.205}]
+rect nwell 0 [expr {$ln_y - 1.6}] $width [expr {$sa_vdd_y - 0.4}]
+tap n 0.2 [expr {$width - 0.2}] $sa_vdd_y
+foreach {name k} {rsetb 1 rdiffp 0 rdiffn 1 rresetb 0} { extend sa_$name $k $sa_vdd_y }
+foreach name $units {
+    extend sa_p$name [expr {$drain($name) > [param sa_p$name x] ? 0 : 1}] $sa_vdd_y
+}
+set sae_x {1.4 11.8}
+foreach {first second} {rsetb rdiffp rdiffn rresetb} x $sae_x {
+    gate_tap sa_$first 0 1
+    gate_tap sa_$second 0 1
+    hwire metal1 [gate_y sa_$first 1] [gate sa_$first 0] [gate sa_$second 0] 0.23
+    via1 $x [gate_y sa_$first 1] h
+    vwire metal2 $x [gate_y sa_$first 1] $lp_y
+    via2 $x $lp_y
+}
+hwire metal3 $lp_y [lindex $sae_x 0] [lindex $sae_x 1] $m3_width
+vwire metal2 [lindex $sae_x 0] $lp_y $sae_top_y
+via2 [lindex $sae_x 0] $sae_top_y
+hwire metal3 $sae_top_y [lindex $sae_x 0] $sae_top_x $m3_width
+
+# dummies: n on VSS, p on VDD
+foreach side {l r} outer {0 1} {
+    foreach {kind rail} [list n $band_vss_y p $sa_vdd_y] {
+        set name sa_${kind}dummy$side
+        set y [gate_y $name [expr {$kind eq "n" ? -1 : -1}]]
+        gate_tap $name 0 -1
+        foreach k {0 1} { extend $name $k $y }
+        hwire metal1 $y [left $name] [right $name] 0.23
+        if {$kind eq "p"} {
+            rect metal1 [expr {[left $name] - 0.115}] $rail [expr {[right $name] + 0.115}] $y
+        }
+    }
+    set x [stripe sa_ndummy$side $outer]
+    via1 $x [param sa_ndummy$side y]
+    vwire metal2 $x [param sa_ndummy$side y] $band_vss_y
+    via1 $x $band_vss_y h
+}
+
+# setb and resetb out to the reset pfets and down to the output latch
+set setb_x   [left sa_rsetb]
+set resetb_x [right sa_rresetb]
+via2 $drain(set1) $setb_y
+hwire metal3 $setb_y $setb_x $drain(set1) $m3_width
+via2 $setb_x $setb_y
+hwire metal3 $resetb_y $tap(set1) $resetb_x $m3_width
+via2 $resetb_x $resetb_y
+foreach x [list $setb_x $resetb_x] y [list $setb_y $resetb_y] {
+    vwire metal2 $x $y $lp_y
+    via1 $x $lp_y
+}
+
+# diffp and diffn out to their reset pfets
+set diffp_x [right sa_rdiffp]
+set diffn_x [left sa_rdiffn]
+via2 [stripe sa_in 2] $diffp_y
+hwire metal3 $diffp_y $diffp_x [stripe sa_in 2] $m3_width
+via2 $diffp_x $diffp_y
+vwire metal2 $diffp_x $diffp_y $lp_y
+via1 $diffp_x $lp_y
+via1 $centre $diffn_y h
+via2 $centre $diffn_y
+hwire metal3 $diffn_y $centre $diffn_x $m3_width
+via2 $diffn_x $diffn_y
+vwire metal2 $diffn_x $diffn_y $lp_y
+via1 $diffn_x $lp_y
+
+# ------------------------------------------------------------------
 # Supply straps and ports
 # ------------------------------------------------------------------
 # VDD runs down the left edge and VSS down the right edge in metal2,
@@ -259,9 +446,9 @@ hwire metal3 $wen_track 0 $width $m3_width
 
 set vdd_x 0.2
 set vss_x [expr {$width - 0.2}]
-set vdd_rails [list $vdd_top_y $band_vdd_y]
+set vdd_rails [list $vdd_top_y $band_vdd_y $sa_vdd_y]
 set vss_rails [list $vss_mux_y $band_vss_y]
-set bottom_y [expr {[lindex $vss_rails end] - 0.3}]
+set bottom_y [expr {min([tcl::mathfunc::min {*}$vdd_rails], [tcl::mathfunc::min {*}$vss_rails]) - 0.3}]
 vwire metal2 $vdd_x -0.1 $bottom_y 0.3
 vwire metal2 $vss_x -0.1 $bottom_y 0.3
 foreach y $vdd_rails { via1 $vdd_x $y h }
@@ -274,6 +461,9 @@ pin VSS metal2 $vss_x -0.2
 pin DL metal3 0.2 $dl_y
 pin DLB metal3 0.2 $dlb_y
 pin D metal3 0.2 $d_track
+pin SAE metal3 [lindex $sae_x 0] $lp_y
+pin TSETB metal2 $setb_x $lp_y
+pin TRESETB metal2 $resetb_x $lp_y
 pin WEN metal3 0.2 $wen_track
 for {set i 0} {$i < 4} {incr i} {
     pin SEL$i metal3 0.2 $sel_track($i)

@@ -6,7 +6,7 @@
 
 namespace eval draw {
     variable devices [dict create]
-    namespace export rect hwire vwire mcon via1 via2 m1m3 device param span stripe \
+    namespace export rect jog hwire vwire mcon via1 via2 m1m3 device param span stripe \
         gate gate_y edge_y left right extend gate_tap gate_bar tap pin
 }
 
@@ -29,6 +29,17 @@ proc draw::hwire {layer y x1 x2 {width 0.26}} {
 proc draw::vwire {layer x y1 y2 {width 0.26}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Manhattan path through the points, with square ends so that corners
+# are filled
+proc draw::jog {layer width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} { break }
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
 }
 
 # ------------------------------------------------------------------
