@@ -236,12 +236,12 @@ via1 [left wd_dip] $band_p_y
 via1 [left wd_din] $band_n_y
 vwire metal2 [left wd_dip] $band_p_y $band_n_y
 via2 [left wd_dip] $db_track
-foreach {name x track} [list wd_nld 4.2 $db_track wd_nrd 9.0 $d_track] {
+foreach {name x target} [list wd_nld 4.2 $db_track wd_nrd 9.0 $d_track] {
     gate_tap $name 0 1
     hwire metal1 [gate_y $name 1] [gate $name 0] $x 0.23
     via1 $x [gate_y $name 1] h
-    vwire metal2 $x [gate_y $name 1] $track
-    via2 $x $track
+    vwire metal2 $x [gate_y $name 1] $target
+    via2 $x $target
 }
 hwire metal3 $db_track 4.2 [left wd_dip] $m3_width
 foreach name {wd_nle wd_nre} { gate_tap $name 0 -1 }
@@ -439,6 +439,128 @@ vwire metal2 $diffn_x $diffn_y $lp_y
 via1 $diffn_x $lp_y
 
 # ------------------------------------------------------------------
+# Output latch, DOUT driver and SAE gate
+# ------------------------------------------------------------------
+# One row of logic columns, each an n device under a p device with
+# the gates joined in li across the gap. The two NAND2 of the latch
+# sit at the ends, next to setb and resetb coming down from above.
+
+set sr_p_w      0.84
+set sr_n_w      1.0
+set buf_p_w     0.84
+set buf_n_w     0.42
+set out_p_w     2.0
+set out_n_w     1.0
+set nand_p_w    0.84
+set nand_n_w    0.84
+set inv_p_w     0.84
+set inv_n_w     0.42
+set logic_l     0.15
+
+# name x p_w n_w
+set columns [list \
+    q_set   0.98  $sr_p_w   $sr_n_w \
+    q_hold  2.28  $sr_p_w   $sr_n_w \
+    buffer  3.58  $buf_p_w  $buf_n_w \
+    output  4.88  $out_p_w  $out_n_w \
+    sae_rd  6.18  $nand_p_w $nand_n_w \
+    sae_done 7.48 $nand_p_w $nand_n_w \
+    sae_inv 8.78  $inv_p_w  $inv_n_w \
+    qb_hold 10.92 $sr_p_w   $sr_n_w \
+    qb_set  12.22 $sr_p_w   $sr_n_w]
+
+set logic_pb  [expr {$sa_vdd_y - 0.89 - $out_p_w}]
+set q_track   [expr {$logic_pb - 0.9}]
+set qb_track  [expr {$q_track - $track}]
+set logic_nt  [expr {$qb_track - 0.75}]
+set logic_vss_y [expr {$logic_nt - $out_n_w - 0.275 - 0.165 - 0.2 - 0.205}]
+foreach {name x p_w n_w} $columns {
+    device lp_$name pfet_01v8 $x [expr {$logic_pb + $p_w / 2}] $p_w $logic_l
+    device ln_$name nfet_01v8 $x [expr {$logic_nt - $n_w / 2}] $n_w $logic_l
+    set column_x($name) $x
+    vwire li $x [gate_y lp_$name -1] [gate_y ln_$name 1] 0.17
+}
+rect nwell 0 $sa_vdd_y $width [expr {$logic_pb - 0.5}]
+tap p 0.2 [expr {$width - 0.2}] $logic_vss_y
+
+# gate taps on li stubs, side -1 or 1 of the column
+proc logic_tap {name side y {top 1}} {
+    global column_x
+    set x [expr {$column_x($name) + $side * 0.3}]
+    hwire li $y $column_x($name) $x 0.17
+    mcon $x $y h
+    if {$top >= 2} { via1 $x $y h }
+    if {$top >= 3} { via2 $x $y }
+    return $x
+}
+
+# supplies
+foreach {name k} {q_set 0 q_hold 1 buffer 0 output 0 sae_rd 0 sae_done 1 sae_inv 0 qb_hold 0 qb_set 1} {
+    extend lp_$name $k $sa_vdd_y
+}
+foreach {name k} {q_set 0 buffer 0 output 0 sae_rd 0 sae_inv 0 qb_set 1} {
+    extend ln_$name $k $logic_vss_y
+}
+
+# NAND2 outputs and series stacks
+foreach {a b mid_a mid_b} {q_set q_hold 1 1 sae_rd sae_done 1 1 qb_set qb_hold 0 0} {
+    set y_out [expr {$column_x($a) < $column_x($b) ? [left lp_$b] : [right lp_$b]}]
+    hwire metal1 [param lp_$a y] [expr {$mid_a ? [right lp_$a] : [left lp_$a]}] $y_out 0.23
+    set out_x $y_out
+    vwire metal1 $out_x [edge_y lp_$b -1] [edge_y ln_$b 1] 0.23
+    set mid_y [gate_y ln_$a -1]
+    set xa [expr {$mid_a ? [right ln_$a] : [left ln_$a]}]
+    set xb [expr {$mid_b ? [right ln_$b] : [left ln_$b]}]
+    extend ln_$a [expr {$mid_a}] $mid_y
+    extend ln_$b [expr {$mid_b}] $mid_y
+    hwire metal1 $mid_y $xa $xb 0.23
+    set nand_out($b) $out_x
+}
+
+# inverter outputs
+foreach name {buffer output sae_inv} {
+    vwire metal1 [right lp_$name] [edge_y lp_$name -1] [edge_y ln_$name 1] 0.23
+}
+
+# latch inputs from the sense amplifier
+vwire metal2 $setb_x $lp_y $q_track
+logic_tap q_set -1 $q_track 2
+vwire metal2 $resetb_x $lp_y $q_track
+logic_tap qb_set 1 $q_track 2
+
+# q and qb
+via1 $nand_out(q_hold) $q_track h
+via2 $nand_out(q_hold) $q_track
+logic_tap buffer -1 $q_track 3
+logic_tap qb_hold -1 $q_track 3
+hwire metal3 $q_track $nand_out(q_hold) [expr {$column_x(qb_hold) - 0.3}] $m3_width
+via1 $nand_out(qb_hold) $qb_track h
+via2 $nand_out(qb_hold) $qb_track
+logic_tap q_hold 1 $qb_track 3
+hwire metal3 $qb_track [expr {$column_x(q_hold) + 0.3}] $nand_out(qb_hold) $m3_width
+
+# doutb and SAEB jumpers
+foreach {from to} {buffer output sae_done sae_inv} {
+    set x [logic_tap $to -1 $q_track]
+    set start [expr {$from eq "buffer" ? [right lp_$from] : $nand_out($from)}]
+    hwire metal1 $q_track $start $x 0.23
+}
+
+# SAE up to the sense amplifier
+set sae_x_out [right lp_sae_inv]
+via1 $sae_x_out [param lp_sae_inv y]
+vwire metal2 $sae_x_out [param lp_sae_inv y] $lp_y
+via2 $sae_x_out $lp_y
+
+# RD from its port line, DONE from the trim delay below
+set rd_track $logic_vss_y
+set rd_x [logic_tap sae_rd -1 $q_track 2]
+vwire metal2 $rd_x $q_track $rd_track
+via2 $rd_x $rd_track
+hwire metal3 $rd_track 0 $width $m3_width
+set done_x [logic_tap sae_done 1 $qb_track 2]
+
+# ------------------------------------------------------------------
 # Supply straps and ports
 # ------------------------------------------------------------------
 # VDD runs down the left edge and VSS down the right edge in metal2,
@@ -447,7 +569,7 @@ via1 $diffn_x $lp_y
 set vdd_x 0.2
 set vss_x [expr {$width - 0.2}]
 set vdd_rails [list $vdd_top_y $band_vdd_y $sa_vdd_y]
-set vss_rails [list $vss_mux_y $band_vss_y]
+set vss_rails [list $vss_mux_y $band_vss_y $logic_vss_y]
 set bottom_y [expr {min([tcl::mathfunc::min {*}$vdd_rails], [tcl::mathfunc::min {*}$vss_rails]) - 0.3}]
 vwire metal2 $vdd_x -0.1 $bottom_y 0.3
 vwire metal2 $vss_x -0.1 $bottom_y 0.3
@@ -462,8 +584,9 @@ pin DL metal3 0.2 $dl_y
 pin DLB metal3 0.2 $dlb_y
 pin D metal3 0.2 $d_track
 pin SAE metal3 [lindex $sae_x 0] $lp_y
-pin TSETB metal2 $setb_x $lp_y
-pin TRESETB metal2 $resetb_x $lp_y
+pin RD metal3 0.2 $rd_track
+pin DOUT metal1 [right lp_output] $q_track
+pin DONE metal2 $done_x $qb_track
 pin WEN metal3 0.2 $wen_track
 for {set i 0} {$i < 4} {incr i} {
     pin SEL$i metal3 0.2 $sel_track($i)
