@@ -561,6 +561,135 @@ hwire metal3 $rd_track 0 $width $m3_width
 set done_x [logic_tap sae_done 1 $qb_track 2]
 
 # ------------------------------------------------------------------
+# Trim delay
+# ------------------------------------------------------------------
+# The unit capacitors are fingers of one diffusion, placed outwards
+# from the centre in order of bit weight so that every bit shares the
+# array's centroid, with a dummy finger on VSS at each end. Each unit
+# has its own switch directly above it.
+
+set trim_units      {1 2 4}
+set trim_cap_w      3.0
+set trim_cap_l      1.0
+set trim_switch_w   1.0
+set trim_i1_p_w     0.84
+set trim_i1_n_w     0.42
+set trim_i2_p_w     1.68
+set trim_i2_n_w     0.84
+set trim_bit_p_w    0.42
+set trim_bit_n_w    0.42
+set trim_l          0.15
+
+# logic columns, n above p: name x p_w n_w
+set trim_columns [list \
+    i1   5.5  $trim_i1_p_w  $trim_i1_n_w \
+    i2   7.56 $trim_i2_p_w  $trim_i2_n_w \
+    bit0 9.2  $trim_bit_p_w $trim_bit_n_w \
+    bit1 10.5 $trim_bit_p_w $trim_bit_n_w \
+    bit2 11.8 $trim_bit_p_w $trim_bit_n_w]
+set trim_n_max [expr {max($trim_i1_n_w, $trim_i2_n_w, $trim_bit_n_w)}]
+set trim_p_max [expr {max($trim_i1_p_w, $trim_i2_p_w, $trim_bit_p_w)}]
+
+set trim_nb [expr {$logic_vss_y - 0.845 - $trim_n_max}]
+set port_tracks {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend port_tracks [expr {$trim_nb - 0.75 - $k * $track}]
+}
+lassign $port_tracks rbl_track t0_track t1_track t2_track
+set trim_pt [expr {[lindex $port_tracks end] - 0.75}]
+foreach {name x p_w n_w} $trim_columns {
+    device tn_$name nfet_01v8 $x [expr {$trim_nb + $n_w / 2}] $n_w $trim_l
+    device tp_$name pfet_01v8 $x [expr {$trim_pt - $p_w / 2}] $p_w $trim_l
+    set column_x($name) $x
+    vwire li $x [gate_y tn_$name -1] [gate_y tp_$name 1] 0.17
+    extend tn_$name 0 $logic_vss_y
+    vwire metal1 [right tn_$name] [edge_y tn_$name -1] [edge_y tp_$name 1] 0.23
+}
+set trim_vdd_y [expr {$trim_pt - $trim_p_max - 0.32 - 0.165 - 0.2 - 0.205}]
+foreach {name x p_w n_w} $trim_columns { extend tp_$name 0 $trim_vdd_y }
+
+# inputs from the port lines
+foreach {name line} [list i1 $rbl_track bit0 $t0_track bit1 $t1_track bit2 $t2_track] {
+    logic_tap $name -1 $line 3
+}
+foreach line $port_tracks { hwire metal3 $line 0 $width $m3_width }
+
+# N1 from the first inverter to the second
+set n1_x [right tn_i1]
+set i2_tap [logic_tap i2 -1 $rbl_track]
+hwire metal1 $rbl_track $n1_x $i2_tap 0.23
+
+# DONE from the second inverter up to the SAE gate
+vwire metal2 $done_x $qb_track [param tn_i2 y]
+via1 $done_x [param tn_i2 y]
+
+# switches and unit capacitors
+set units {}
+foreach count $trim_units bit {0 1 2} {
+    for {set j 0} {$j < $count} {incr j} { lappend units $bit$j }
+}
+set order {}
+foreach unit $units {
+    if {[llength $order] % 2 == 0} {
+        lappend order $unit
+    } else {
+        set order [linsert $order 0 $unit]
+    }
+}
+set fingers [expr {[llength $order] + 2}]
+set switch_y [expr {$trim_vdd_y - 0.205 - 0.2 - 0.165 - 0.32 - $trim_switch_w / 2}]
+set n1_y [expr {$switch_y - $trim_switch_w / 2 - 0.6}]
+set cap_y [expr {$n1_y - 0.6 - 0.275 - $trim_cap_w / 2}]
+device trim_cap nfet_01v8 $centre $cap_y $trim_cap_w $trim_cap_l $fingers
+set cap_vss_y [expr {[gate_y trim_cap -1] - 0.57}]
+rect nwell 0 [expr {$trim_pt + 0.5}] $width [expr {$switch_y - $trim_switch_w / 2 - 0.55}]
+tap n 0.2 [expr {$width - 0.2}] $trim_vdd_y
+tap p 0.2 [expr {$width - 0.2}] $cap_vss_y
+
+set tb_tracks {}
+for {set bit 0} {$bit < 3} {incr bit} {
+    lappend tb_tracks [expr {$trim_vdd_y + 0.05 - $bit * $track}]
+}
+set k 1
+foreach unit $order {
+    set bit [string index $unit 0]
+    set x [gate trim_cap $k]
+    set name trim_switch$unit
+    device $name pfet_01v8 [expr {$x - 0.22}] $switch_y $trim_switch_w $trim_l
+    gate_tap $name 0 1
+    via1 [gate $name 0] [gate_y $name 1] h
+    vwire metal2 [gate $name 0] [gate_y $name 1] [lindex $tb_tracks $bit]
+    via2 [gate $name 0] [lindex $tb_tracks $bit]
+    extend $name 0 $n1_y
+    via1 [left $name] $n1_y h
+    vwire metal1 $x [edge_y $name -1] [gate_y trim_cap 1] 0.23
+    gate_tap trim_cap $k 1
+    extend $name 1 $switch_y
+    incr k
+}
+set first_switch trim_switch[lindex $order 0]
+set last_switch trim_switch[lindex $order end]
+hwire metal2 $n1_y $n1_x [left $last_switch] 0.26
+hwire metal2 $n1_y [left $first_switch] $n1_x 0.26
+via1 $n1_x [param tn_i1 y]
+vwire metal2 $n1_x [param tn_i1 y] $n1_y
+foreach bit {0 1 2} line $tb_tracks {
+    set x [right tp_bit$bit]
+    hwire metal3 $line [expr {[gate trim_cap 1] - 0.22}] $x $m3_width
+    via1 $x [param tp_bit$bit y]
+    vwire metal2 $x [param tp_bit$bit y] $line
+    via2 $x $line
+}
+
+# capacitor plates and dummies to VSS
+for {set k 0} {$k <= $fingers} {incr k} { extend trim_cap $k $cap_vss_y }
+foreach {k first second} [list 0 0 1 [expr {$fingers - 1}] [expr {$fingers - 1}] $fingers] {
+    gate_tap trim_cap $k -1
+    rect metal1 [expr {[stripe trim_cap $first] - 0.115}] $cap_vss_y \
+        [expr {[stripe trim_cap $second] + 0.115}] [expr {[gate_y trim_cap -1] + 0.115}]
+}
+
+# ------------------------------------------------------------------
 # Supply straps and ports
 # ------------------------------------------------------------------
 # VDD runs down the left edge and VSS down the right edge in metal2,
@@ -568,8 +697,8 @@ set done_x [logic_tap sae_done 1 $qb_track 2]
 
 set vdd_x 0.2
 set vss_x [expr {$width - 0.2}]
-set vdd_rails [list $vdd_top_y $band_vdd_y $sa_vdd_y]
-set vss_rails [list $vss_mux_y $band_vss_y $logic_vss_y]
+set vdd_rails [list $vdd_top_y $band_vdd_y $sa_vdd_y $trim_vdd_y]
+set vss_rails [list $vss_mux_y $band_vss_y $logic_vss_y $cap_vss_y]
 set bottom_y [expr {min([tcl::mathfunc::min {*}$vdd_rails], [tcl::mathfunc::min {*}$vss_rails]) - 0.3}]
 vwire metal2 $vdd_x -0.1 $bottom_y 0.3
 vwire metal2 $vss_x -0.1 $bottom_y 0.3
@@ -587,6 +716,10 @@ pin SAE metal3 [lindex $sae_x 0] $lp_y
 pin RD metal3 0.2 $rd_track
 pin DOUT metal1 [right lp_output] $q_track
 pin DONE metal2 $done_x $qb_track
+pin RBL_DET metal3 0.2 $rbl_track
+pin T0 metal3 0.2 $t0_track
+pin T1 metal3 0.2 $t1_track
+pin T2 metal3 0.2 $t2_track
 pin WEN metal3 0.2 $wen_track
 for {set i 0} {$i < 4} {incr i} {
     pin SEL$i metal3 0.2 $sel_track($i)
