@@ -4,7 +4,9 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
 LEAVES := bitcell replica_cell precharge column_mux write_driver sense_amp \
           trim_delay inverter nand2 nand3 nor2 dff
@@ -46,6 +48,32 @@ benches/power_up.sp: benches/gen_power_up.py draintimer/deck.py
 
 spice/array.sp: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py
+
+# ------------------------------------------------------------------
+# Drawn column group
+# ------------------------------------------------------------------
+# Magic stops with exit 0 after a Tcl error, so the log is searched
+# and the GDS is counted before it is trusted. The LVS schematic is
+# the leaf netlists and the group's own level without its estimated
+# wire loads, which the drawn wiring replaces.
+
+GROUP_LEAVES := precharge column_mux write_driver sense_amp trim_delay nand2 inverter
+
+.PHONY: layout
+layout: build/layout/column_group.gds build/layout/column_group.spice
+
+build/layout/column_group.gds: layout/column_group.tcl layout/draw.tcl layout/gds_shapes.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_group.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1
+	@! grep -n "Error" build/layout/magic.log
+	$(PYTHON_EXE) layout/gds_shapes.py $@ column_group
+
+build/layout/column_group.spice: $(GROUP_LEAVES:%=build/spice/%.spice) spice/column_group.sp
+	@mkdir -p build/layout
+	cat $(GROUP_LEAVES:%=build/spice/%.spice) > $@
+	sed '/^[cC]/d' spice/column_group.sp >> $@
 
 # ------------------------------------------------------------------
 # Main job, tests and sign-off

@@ -442,8 +442,8 @@ via1 $diffn_x $lp_y
 # Output latch, DOUT driver and SAE gate
 # ------------------------------------------------------------------
 # One row of logic columns, each an n device under a p device with
-# the gates joined in li across the gap. The two NAND2 of the latch
-# sit at the ends, next to setb and resetb coming down from above.
+# the gates joined in li across the gap. The latch NAND2s sit under
+# the latch units, where setb and resetb come straight down.
 
 set sr_p_w      0.84
 set sr_n_w      1.0
@@ -459,15 +459,15 @@ set logic_l     0.15
 
 # name x p_w n_w
 set columns [list \
-    q_set   0.98  $sr_p_w   $sr_n_w \
-    q_hold  2.28  $sr_p_w   $sr_n_w \
-    buffer  3.58  $buf_p_w  $buf_n_w \
-    output  4.88  $out_p_w  $out_n_w \
-    sae_rd  6.18  $nand_p_w $nand_n_w \
-    sae_done 7.48 $nand_p_w $nand_n_w \
-    sae_inv 8.78  $inv_p_w  $inv_n_w \
-    qb_hold 10.92 $sr_p_w   $sr_n_w \
-    qb_set  12.22 $sr_p_w   $sr_n_w]
+    sae_rd   0.75  $nand_p_w $nand_n_w \
+    sae_done 1.95  $nand_p_w $nand_n_w \
+    sae_inv  3.15  $inv_p_w  $inv_n_w \
+    qb_set   [expr {$tap(set1) + 0.3}] $sr_p_w $sr_n_w \
+    qb_hold  5.65  $sr_p_w   $sr_n_w \
+    q_hold   6.95  $sr_p_w   $sr_n_w \
+    q_set    [expr {$drain(set2) - 0.3}] $sr_p_w $sr_n_w \
+    buffer   9.55  $buf_p_w  $buf_n_w \
+    output   10.85 $out_p_w  $out_n_w]
 
 set logic_pb  [expr {$sa_vdd_y - 0.89 - $out_p_w}]
 set q_track   [expr {$logic_pb - 0.9}]
@@ -495,56 +495,53 @@ proc logic_tap {name side y {top 1}} {
 }
 
 # supplies
-foreach {name k} {q_set 0 q_hold 1 buffer 0 output 0 sae_rd 0 sae_done 1 sae_inv 0 qb_hold 0 qb_set 1} {
+foreach {name k} {sae_rd 0 sae_done 1 sae_inv 0 qb_set 0 qb_hold 1 q_hold 0 q_set 1 buffer 0 output 0} {
     extend lp_$name $k $sa_vdd_y
 }
-foreach {name k} {q_set 0 buffer 0 output 0 sae_rd 0 sae_inv 0 qb_set 1} {
+foreach {name k} {sae_rd 0 sae_inv 0 qb_set 0 q_set 1 buffer 0 output 0} {
     extend ln_$name $k $logic_vss_y
 }
 
 # NAND2 outputs and series stacks
-foreach {a b mid_a mid_b} {q_set q_hold 1 1 sae_rd sae_done 1 1 qb_set qb_hold 0 0} {
-    set y_out [expr {$column_x($a) < $column_x($b) ? [left lp_$b] : [right lp_$b]}]
-    hwire metal1 [param lp_$a y] [expr {$mid_a ? [right lp_$a] : [left lp_$a]}] $y_out 0.23
-    set out_x $y_out
+foreach {a b} {sae_rd sae_done qb_set qb_hold q_set q_hold} {
+    set inward [expr {$column_x($a) < $column_x($b)}]
+    set out_x [expr {$inward ? [left lp_$b] : [right lp_$b]}]
+    hwire metal1 [param lp_$a y] [expr {$inward ? [right lp_$a] : [left lp_$a]}] $out_x 0.23
     vwire metal1 $out_x [edge_y lp_$b -1] [edge_y ln_$b 1] 0.23
     set mid_y [gate_y ln_$a -1]
-    set xa [expr {$mid_a ? [right ln_$a] : [left ln_$a]}]
-    set xb [expr {$mid_b ? [right ln_$b] : [left ln_$b]}]
-    extend ln_$a [expr {$mid_a}] $mid_y
-    extend ln_$b [expr {$mid_b}] $mid_y
-    hwire metal1 $mid_y $xa $xb 0.23
+    extend ln_$a $inward $mid_y
+    extend ln_$b $inward $mid_y
+    hwire metal1 $mid_y [stripe ln_$a $inward] [stripe ln_$b $inward] 0.23
     set nand_out($b) $out_x
 }
 
 # inverter outputs
-foreach name {buffer output sae_inv} {
+foreach name {sae_inv buffer output} {
     vwire metal1 [right lp_$name] [edge_y lp_$name -1] [edge_y ln_$name 1] 0.23
 }
 
-# latch inputs from the sense amplifier
-vwire metal2 $setb_x $lp_y $q_track
-logic_tap q_set -1 $q_track 2
-vwire metal2 $resetb_x $lp_y $q_track
-logic_tap qb_set 1 $q_track 2
+# latch inputs straight down from the sense amplifier
+vwire metal2 $tap(set1) $resetb_y $q_track
+logic_tap qb_set -1 $q_track 2
+vwire metal2 $drain(set2) $setb_y $q_track
+logic_tap q_set 1 $q_track 2
 
-# q and qb
-via1 $nand_out(q_hold) $q_track h
-via2 $nand_out(q_hold) $q_track
-logic_tap buffer -1 $q_track 3
-logic_tap qb_hold -1 $q_track 3
-hwire metal3 $q_track $nand_out(q_hold) [expr {$column_x(qb_hold) - 0.3}] $m3_width
-via1 $nand_out(qb_hold) $qb_track h
-via2 $nand_out(qb_hold) $qb_track
-logic_tap q_hold 1 $qb_track 3
-hwire metal3 $qb_track [expr {$column_x(q_hold) + 0.3}] $nand_out(qb_hold) $m3_width
+# qb on the upper track, q on the lower
+via1 $nand_out(qb_hold) $q_track h
+hwire metal2 $q_track $nand_out(qb_hold) [logic_tap q_hold -1 $q_track 2] 0.26
+via1 $nand_out(q_hold) $qb_track h
+hwire metal2 $qb_track [logic_tap qb_hold 1 $qb_track 2] [logic_tap buffer -1 $qb_track 2] 0.26
 
 # doutb and SAEB jumpers
-foreach {from to} {buffer output sae_done sae_inv} {
-    set x [logic_tap $to -1 $q_track]
-    set start [expr {$from eq "buffer" ? [right lp_$from] : $nand_out($from)}]
-    hwire metal1 $q_track $start $x 0.23
+foreach {from start to} [list buffer [right lp_buffer] output sae_done $nand_out(sae_done) sae_inv] {
+    hwire metal1 $q_track $start [logic_tap $to -1 $q_track] 0.23
 }
+
+# DOUT out to the right edge
+set dout_y [param ln_output y]
+via1 [right ln_output] $dout_y
+via2 [right ln_output] $dout_y
+hwire metal3 $dout_y [right ln_output] $width $m3_width
 
 # SAE up to the sense amplifier
 set sae_x_out [right lp_sae_inv]
@@ -554,11 +551,14 @@ via2 $sae_x_out $lp_y
 
 # RD from its port line, DONE from the trim delay below
 set rd_track $logic_vss_y
-set rd_x [logic_tap sae_rd -1 $q_track 2]
+set rd_x [logic_tap sae_rd 1 $q_track 2]
 vwire metal2 $rd_x $q_track $rd_track
 via2 $rd_x $rd_track
 hwire metal3 $rd_track 0 $width $m3_width
 set done_x [logic_tap sae_done 1 $qb_track 2]
+set done_y [param ln_output y]
+vwire metal2 $done_x $qb_track $done_y
+via2 $done_x $done_y
 
 # ------------------------------------------------------------------
 # Trim delay
@@ -620,8 +620,11 @@ set i2_tap [logic_tap i2 -1 $rbl_track]
 hwire metal1 $rbl_track $n1_x $i2_tap 0.23
 
 # DONE from the second inverter up to the SAE gate
-vwire metal2 $done_x $qb_track [param tn_i2 y]
-via1 $done_x [param tn_i2 y]
+set trim_done_x [right tn_i2]
+hwire metal3 $done_y $done_x $trim_done_x $m3_width
+via2 $trim_done_x $done_y
+vwire metal2 $trim_done_x $done_y [param tn_i2 y]
+via1 $trim_done_x [param tn_i2 y]
 
 # switches and unit capacitors
 set units {}
@@ -714,7 +717,7 @@ pin DLB metal3 0.2 $dlb_y
 pin D metal3 0.2 $d_track
 pin SAE metal3 [lindex $sae_x 0] $lp_y
 pin RD metal3 0.2 $rd_track
-pin DOUT metal1 [right lp_output] $q_track
+pin DOUT metal3 [expr {$width - 0.2}] $dout_y
 pin DONE metal2 $done_x $qb_track
 pin RBL_DET metal3 0.2 $rbl_track
 pin T0 metal3 0.2 $t0_track
@@ -729,6 +732,14 @@ for {set i 0} {$i < 4} {incr i} {
 # ------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------
+# The rows were stacked down from y = 0, so the whole cell is moved up
+# to put its origin at the bottom-left corner.
+
+select top cell
+set bounds [box values]
+select area
+move n [expr {-[lindex $bounds 1]}]i
+select clear
 
 file mkdir [file dirname $gds_out]
 gds write $gds_out
