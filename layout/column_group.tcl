@@ -196,8 +196,9 @@ vwire metal2 6.6 $preb_y [gate_y pdl_eq 1]
 via1 6.6 [gate_y pdl_eq 1] h
 
 # data lines from the bus
-foreach {x y0} [list $dl_x $dl_y $dlb_x $dlb_y] {
-    via2 $x $y0
+via2 $dl_x $dl_y
+via2 $dlb_x $dlb_y
+foreach x [list $dl_x $dlb_x] y0 [list $dl_y $dlb_y] {
     vwire metal2 $x $y0 $band_n_y
     via1 $x $band_jumper_y h
     via1 $x $band_n_y
@@ -296,11 +297,13 @@ foreach {k first second} {0 0 1 9 9 10} {
         [expr {[stripe sa_in $second] + 0.115}] $com_y
 }
 gate_bar sa_in 3 6 1
-set inn_x [stripe sa_in 6]
-mcon $inn_x [gate_y sa_in 1] h
-via1 $inn_x [gate_y sa_in 1] h
-vwire metal2 $inn_x [gate_y sa_in 1] $dlb_y
-via2 $inn_x $dlb_y
+foreach k {4 6} {
+    set inn_x [stripe sa_in $k]
+    mcon $inn_x [gate_y sa_in 1] h
+    via1 $inn_x [gate_y sa_in 1] h
+    vwire metal2 $inn_x [gate_y sa_in 1] $dlb_y
+    via2 $inn_x $dlb_y
+}
 
 set inp_y [expr {[gate_y sa_in -1] - 0.35}]
 foreach {first second outer} {1 2 1 8 7 9} {
