@@ -12,13 +12,15 @@ box 0um 0um 0um 0um
 # ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
-# The top edge is y = 0 and rows are stacked downwards. Bitlines run
-# in metal2, buses and control lines in metal3.
+# Rows are stacked down from y = 0 at the top edge, and the finished
+# cell is moved up to sit on the origin. Bitlines run in metal2, buses
+# and control lines in metal3.
 
 set width       13.2
 set column      3.3
 set track       0.7
 set m3_width    0.34
+set rail_gap    0.57    ;# gate contact centre to tap rail centre
 
 # ------------------------------------------------------------------
 # Precharge
@@ -45,7 +47,7 @@ for {set i 0} {$i < 4} {incr i} {
 }
 
 # nwell tap and VDD rail under the precharge
-set vdd_top_y [expr {[gate_y pre0_l -1] - 0.165 - 0.2 - 0.205}]
+set vdd_top_y [expr {[gate_y pre0_l -1] - $rail_gap}]
 tap n 0.2 [expr {$width - 0.2}] $vdd_top_y
 for {set i 0} {$i < 4} {incr i} {
     extend pre${i}_l 0 $vdd_top_y
@@ -92,7 +94,7 @@ for {set i 0} {$i < 4} {incr i} {
 }
 
 # substrate tap and VSS rail under the mux
-set vss_mux_y [expr {$sel_y - 0.165 - 0.2 - 0.205}]
+set vss_mux_y [expr {$sel_y - $rail_gap}]
 tap p 0.2 [expr {$width - 0.2}] $vss_mux_y
 
 # ------------------------------------------------------------------
@@ -124,10 +126,8 @@ for {set i 0} {$i < 4} {incr i} {
     via2 $middle $sel_track($i)
 
     # bitlines in from the top edge
-    set bl  [right pre${i}_l]
-    set blb [left pre${i}_r]
-    set bl  [expr {$x0 + 1.1}]
-    set blb [expr {$x0 + 2.2}]
+    set bl  [right mux${i}_pl]
+    set blb [left mux${i}_pr]
     vwire metal2 $bl  0 $mux_p_y
     vwire metal2 $blb 0 $mux_p_y
     via1 $bl  $jumper_y h
@@ -166,14 +166,14 @@ device wd_pxl pfet_01v8 3.74 $band_p_y $wd_px_w $wd_l
 device wd_pxr pfet_01v8 9.46 $band_p_y $wd_px_w $wd_l
 device wd_dip pfet_01v8 12.0 $band_p_y $wd_dip_w $wd_l
 
-set band_vdd_y [expr {[gate_y pdl_l -1] - 0.57}]
-set band_n_y [expr {$band_vdd_y - 0.205 - 0.2 - 0.165 - 0.275 - $wd_n_w / 2}]
+set band_vdd_y [expr {[gate_y pdl_l -1] - $rail_gap}]
+set band_n_y [expr {$band_vdd_y - $rail_gap - 0.275 - $wd_n_w / 2}]
 device wd_nld nfet_01v8 3.75 $band_n_y $wd_n_w $wd_l
 device wd_nle nfet_01v8 4.78 $band_n_y $wd_n_w $wd_l
 device wd_nre nfet_01v8 8.42 $band_n_y $wd_n_w $wd_l
 device wd_nrd nfet_01v8 9.45 $band_n_y $wd_n_w $wd_l
 device wd_din nfet_01v8 12.0 $band_n_y $wd_din_w $wd_l
-set band_vss_y [expr {[gate_y wd_nle -1] - 0.57}]
+set band_vss_y [expr {[gate_y wd_nle -1] - $rail_gap}]
 
 rect nwell 0 [expr {[gate_y pdl_l 1] + 0.6}] $width [expr {$band_vdd_y - 0.4}]
 tap n 0.2 [expr {$width - 0.2}] $band_vdd_y
@@ -274,7 +274,7 @@ set centre [expr {$width / 2}]
 set unit_pitch 1.5
 
 # tail
-set tail_y [expr {$band_vss_y - 0.205 - 0.2 - 0.165 - 0.275 - $sa_tail_w / 2}]
+set tail_y [expr {$band_vss_y - $rail_gap - 0.275 - $sa_tail_w / 2}]
 device sa_tail nfet_01v8 $centre $tail_y $sa_tail_w $sa_tail_l
 extend sa_tail 1 $band_vss_y
 set sae_top_y [gate_y sa_tail -1]
@@ -332,8 +332,8 @@ foreach {name offset side} {set1 -1.5 1 reset1 -0.5 1 reset2 0.5 -1 set2 1.5 -1}
     set x [expr {$centre + $offset * $unit_pitch}]
     device sa_n$name nfet_01v8 $x $ln_y [expr {$sa_ln_w / 2}] $sa_latch_l
     device sa_p$name pfet_01v8 $x $lp_y [expr {$sa_lp_w / 2}] $sa_latch_l
-    set source($name) [expr {$x - $side * 0.295}]
-    set drain($name)  [expr {$x + $side * 0.295}]
+    set source($name) [expr {$side > 0 ? [left sa_n$name] : [right sa_n$name]}]
+    set drain($name)  [expr {$side > 0 ? [right sa_n$name] : [left sa_n$name]}]
     set tap($name)    [expr {$x - $side * 0.3}]
     vwire li $x [gate_y sa_n$name -1] [gate_y sa_p$name 1] 0.17
     vwire metal1 $drain($name) [edge_y sa_n$name -1] [edge_y sa_p$name 1] 0.23
@@ -374,7 +374,7 @@ set reset_x {0.9 1.9 11.3 12.3}
 foreach name {rsetb rdiffp rdiffn rresetb} x $reset_x {
     device sa_$name pfet_01v8 $x $lp_y $sa_reset_w $sa_reset_l
 }
-set sa_vdd_y [expr {[gate_y sa_pset1 -1] - 0.165 - 0.2 - 0.205}]
+set sa_vdd_y [expr {[gate_y sa_pset1 -1] - $rail_gap}]
 rect nwell 0 [expr {$ln_y - 1.6}] $width [expr {$sa_vdd_y - 0.4}]
 tap n 0.2 [expr {$width - 0.2}] $sa_vdd_y
 foreach {name k} {rsetb 1 rdiffp 0 rdiffn 1 rresetb 0} { extend sa_$name $k $sa_vdd_y }
@@ -397,16 +397,15 @@ hwire metal3 $sae_top_y [lindex $sae_x 0] $sae_top_x $m3_width
 
 # dummies: n on VSS, p on VDD
 foreach side {l r} outer {0 1} {
-    foreach {kind rail} [list n $band_vss_y p $sa_vdd_y] {
+    foreach kind {n p} {
         set name sa_${kind}dummy$side
-        set y [gate_y $name [expr {$kind eq "n" ? -1 : -1}]]
+        set y [gate_y $name -1]
         gate_tap $name 0 -1
         foreach k {0 1} { extend $name $k $y }
         hwire metal1 $y [left $name] [right $name] 0.23
-        if {$kind eq "p"} {
-            rect metal1 [expr {[left $name] - 0.115}] $rail [expr {[right $name] + 0.115}] $y
-        }
     }
+    set name sa_pdummy$side
+    rect metal1 [expr {[left $name] - 0.115}] $sa_vdd_y [expr {[right $name] + 0.115}] [gate_y $name -1]
     set x [stripe sa_ndummy$side $outer]
     via1 $x [param sa_ndummy$side y]
     vwire metal2 $x [param sa_ndummy$side y] $band_vss_y
@@ -476,7 +475,7 @@ set logic_pb  [expr {$sa_vdd_y - 0.89 - $out_p_w}]
 set q_track   [expr {$logic_pb - 0.9}]
 set qb_track  [expr {$q_track - $track}]
 set logic_nt  [expr {$qb_track - 0.75}]
-set logic_vss_y [expr {$logic_nt - $out_n_w - 0.275 - 0.165 - 0.2 - 0.205}]
+set logic_vss_y [expr {$logic_nt - $out_n_w - 0.275 - $rail_gap}]
 foreach {name x p_w n_w} $columns {
     device lp_$name pfet_01v8 $x [expr {$logic_pb + $p_w / 2}] $p_w $logic_l
     device ln_$name nfet_01v8 $x [expr {$logic_nt - $n_w / 2}] $n_w $logic_l
@@ -608,7 +607,7 @@ foreach {name x p_w n_w} $trim_columns {
     extend tn_$name 0 $logic_vss_y
     vwire metal1 [right tn_$name] [edge_y tn_$name -1] [edge_y tp_$name 1] 0.23
 }
-set trim_vdd_y [expr {$trim_pt - $trim_p_max - 0.32 - 0.165 - 0.2 - 0.205}]
+set trim_vdd_y [expr {$trim_pt - $trim_p_max - 0.32 - $rail_gap}]
 foreach {name x p_w n_w} $trim_columns { extend tp_$name 0 $trim_vdd_y }
 
 # inputs from the port lines
@@ -630,12 +629,12 @@ vwire metal2 $trim_done_x $done_y [param tn_i2 y]
 via1 $trim_done_x [param tn_i2 y]
 
 # switches and unit capacitors
-set units {}
+set cap_units {}
 foreach count $trim_units bit {0 1 2} {
-    for {set j 0} {$j < $count} {incr j} { lappend units $bit$j }
+    for {set j 0} {$j < $count} {incr j} { lappend cap_units $bit$j }
 }
 set order {}
-foreach unit $units {
+foreach unit $cap_units {
     if {[llength $order] % 2 == 0} {
         lappend order $unit
     } else {
@@ -643,11 +642,14 @@ foreach unit $units {
     }
 }
 set fingers [expr {[llength $order] + 2}]
-set switch_y [expr {$trim_vdd_y - 0.205 - 0.2 - 0.165 - 0.32 - $trim_switch_w / 2}]
+if {($fingers - 1) * ($trim_cap_l + 0.29) + $trim_cap_l + 0.58 > $width - 0.8} {
+    error "$fingers capacitor fingers of [format %.2f $trim_cap_l] um do not fit in one row"
+}
+set switch_y [expr {$trim_vdd_y - $rail_gap - 0.32 - $trim_switch_w / 2}]
 set n1_y [expr {$switch_y - $trim_switch_w / 2 - 0.6}]
 set cap_y [expr {$n1_y - 0.6 - 0.275 - $trim_cap_w / 2}]
 device trim_cap nfet_01v8 $centre $cap_y $trim_cap_w $trim_cap_l $fingers
-set cap_vss_y [expr {[gate_y trim_cap -1] - 0.57}]
+set cap_vss_y [expr {[gate_y trim_cap -1] - $rail_gap}]
 rect nwell 0 [expr {$trim_pt + 0.5}] $width [expr {$switch_y - $trim_switch_w / 2 - 0.55}]
 tap n 0.2 [expr {$width - 0.2}] $trim_vdd_y
 tap p 0.2 [expr {$width - 0.2}] $cap_vss_y
@@ -735,9 +737,8 @@ for {set i 0} {$i < 4} {incr i} {
 # ------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------
-# The rows were stacked down from y = 0, so the whole cell is moved up
-# to put its origin at the bottom-left corner.
 
+# origin to the bottom-left corner
 select top cell
 set bounds [box values]
 select area

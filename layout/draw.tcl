@@ -6,7 +6,7 @@
 
 namespace eval draw {
     variable devices [dict create]
-    namespace export rect jog hwire vwire mcon via1 via2 m1m3 device param span stripe \
+    namespace export rect jog hwire vwire mcon via1 via2 device param stripe \
         gate gate_y edge_y left right extend gate_tap gate_bar tap pin
 }
 
@@ -48,7 +48,7 @@ proc draw::jog {layer width args} {
 # The metal around a cut is stretched along dir (h or v) to meet the
 # one-direction enclosure rules.
 
-proc draw::pad {layer x y half along extra dir} {
+proc draw::pad {layer x y half along dir} {
     if {$dir eq "h"} {
         rect $layer [expr {$x - $along}] [expr {$y - $half}] [expr {$x + $along}] [expr {$y + $half}]
     } else {
@@ -57,33 +57,21 @@ proc draw::pad {layer x y half along extra dir} {
 }
 
 proc draw::mcon {x y {dir v}} {
-    pad li    $x $y 0.085 0.085 0 $dir
-    pad metal1 $x $y 0.115 0.145 0 $dir
-    pad mcon  $x $y 0.085 0.085 0 $dir
+    pad li     $x $y 0.085 0.085 $dir
+    pad metal1 $x $y 0.115 0.145 $dir
+    pad mcon   $x $y 0.085 0.085 $dir
 }
 
 proc draw::via1 {x y {dir v}} {
-    pad metal1 $x $y 0.13 0.16 0 $dir
-    pad metal2 $x $y 0.13 0.16 0 $dir
-    pad via1   $x $y 0.13 0.13 0 $dir
+    pad metal1 $x $y 0.13  0.16  $dir
+    pad metal2 $x $y 0.13  0.16  $dir
+    pad via1   $x $y 0.13  0.13  $dir
 }
 
 proc draw::via2 {x y {dir v}} {
-    pad metal2 $x $y 0.14 0.185 0 $dir
-    pad metal3 $x $y 0.165 0.165 0 $dir
-    pad via2   $x $y 0.14 0.14 0 $dir
-}
-
-# li to metal3 in one spot
-proc draw::stack {x y top {dir v}} {
-    if {$top >= 1} { mcon $x $y $dir }
-    if {$top >= 2} { via1 $x $y $dir }
-    if {$top >= 3} { via2 $x $y $dir }
-}
-
-proc draw::m1m3 {x y {dir v}} {
-    via1 $x $y $dir
-    via2 $x $y $dir
+    pad metal2 $x $y 0.14  0.185 $dir
+    pad metal3 $x $y 0.165 0.165 $dir
+    pad via2   $x $y 0.14  0.14  $dir
 }
 
 # ------------------------------------------------------------------
@@ -93,8 +81,14 @@ proc draw::m1m3 {x y {dir v}} {
 # is symmetric about its channel centre and an unused contact breaks
 # no metal area rule. Wiring adds mcon where a gate is used.
 
+# Below a length of 0.26 um the generator staggers the gate contacts
+# of a multi-finger device and widens its pitch, which the pad
+# positions here do not follow, so such devices are refused.
 proc draw::device {name type x y w l {nf 1}} {
     variable devices
+    if {$nf > 1 && $l < 0.26} {
+        error "$name: a multi-finger device needs a length of at least 0.26 um"
+    }
     box 0um 0um 0um 0um
     set params [sky130::sky130_fd_pr__${type}_defaults]
     foreach {key value} [list w $w l $l nf $nf guard 0 topc 1 botc 1 viagate 0] {
@@ -163,13 +157,9 @@ proc draw::extend {name k y} {
     vwire metal1 $x [edge_y $name $side] $y 0.23
 }
 
-# mcon on a gate contact, with its li pad stretched out to y
-proc draw::gate_tap {name k side {y ""}} {
-    set x [gate $name $k]
-    set yg [gate_y $name $side]
-    if {$y eq ""} { set y $yg }
-    vwire li $x $yg $y 0.17
-    mcon $x $y h
+# mcon on a gate contact
+proc draw::gate_tap {name k side} {
+    mcon [gate $name $k] [gate_y $name $side] h
 }
 
 # li bar joining the gate contacts of fingers first to last
