@@ -707,7 +707,7 @@ set vdd_x 0.2
 set vss_x [expr {$width - 0.2}]
 set vdd_rails [list $vdd_top_y $band_vdd_y $sa_vdd_y $trim_vdd_y]
 set vss_rails [list $vss_mux_y $band_vss_y $logic_vss_y $cap_vss_y]
-set bottom_y [expr {min([tcl::mathfunc::min {*}$vdd_rails], [tcl::mathfunc::min {*}$vss_rails]) - 0.3}]
+set bottom_y [expr {min([tcl::mathfunc::min {*}$vdd_rails], [tcl::mathfunc::min {*}$vss_rails]) - 0.35}]
 vwire metal2 $vdd_x -0.1 $bottom_y 0.3
 vwire metal2 $vss_x -0.1 $bottom_y 0.3
 foreach y $vdd_rails { via1 $vdd_x $y h }
