@@ -301,7 +301,7 @@ foreach k {4 6} {
     set inn_x [stripe sa_in $k]
     mcon $inn_x [gate_y sa_in 1] h
     via1 $inn_x [gate_y sa_in 1] h
-    vwire metal2 $inn_x [gate_y sa_in 1] $dlb_y
+    vwire metal2 $inn_x [expr {[gate_y sa_in -1] - 0.35}] $dlb_y
     via2 $inn_x $dlb_y
 }
 
