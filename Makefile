@@ -67,8 +67,8 @@ build/layout/column_group.gds: layout/column_group.tcl layout/draw.tcl layout/gd
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_group.tcl \
 	    < /dev/null > build/layout/magic.log 2>&1
-	@! grep -n "Error" build/layout/magic.log
-	$(PYTHON_EXE) layout/gds_shapes.py $@ column_group
+	@! grep -n "Error" build/layout/magic.log || { rm -f $@; exit 1; }
+	$(PYTHON_EXE) layout/gds_shapes.py $@ column_group || { rm -f $@; exit 1; }
 
 build/layout/column_group.spice: $(GROUP_LEAVES:%=build/spice/%.spice) spice/column_group.sp
 	@mkdir -p build/layout
