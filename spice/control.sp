@@ -142,7 +142,13 @@ xdl4  DL3   DL4  VDD VSS inverter
 xdl5  DL4   DL5  VDD VSS inverter
 xdl6  DL5   DL6  VDD VSS inverter
 xdl7  DL6   DL7  VDD VSS inverter
-xdl8  DL7   DMD  VDD VSS inverter
+xdl8  DL7   DL8  VDD VSS inverter
+xdl9  DL8   DL9  VDD VSS inverter
+xdl10 DL9   DL10  VDD VSS inverter
+xdl11 DL10  DL11  VDD VSS inverter
+xdl12 DL11  DL12  VDD VSS inverter
+xdl13 DL12  DL13  VDD VSS inverter
+xdl14 DL13  DMD  VDD VSS inverter
 xdm3  DMD   VDD  DM3 VDD VSS nand2
 
 xwle1 DM3   WLEN  VDD VSS inverter
@@ -161,8 +167,9 @@ cwlenc WLENC VSS 8f
 * ------------------------------------------------------------------
 * Column select
 * ------------------------------------------------------------------
-* SELB drives the wide mux pfets of four groups, so three NAND3 share it.
-* RSTRB closes the select in a read, two gates after DONE0.
+* SELB drives the wide mux pfets of four groups, so six NAND3 share it.
+* In a read RSTRB turns the mux pfets off two gates after DONE0, with
+* SAE, so the data lines hold the split that the sense amplifier sees.
 
 xca0  AQ0 AQ0B VDD VSS inverter
 xca1  AQ1 AQ1B VDD VSS inverter
@@ -177,15 +184,27 @@ xcp3i C3B C3 VDD VSS inverter
 xcs0n  C0 WLENC RSTRB SELB0 VDD VSS nand3
 xcs0m  C0 WLENC RSTRB SELB0 VDD VSS nand3
 xcs0o  C0 WLENC RSTRB SELB0 VDD VSS nand3
+xcs0p  C0 WLENC RSTRB SELB0 VDD VSS nand3
+xcs0q  C0 WLENC RSTRB SELB0 VDD VSS nand3
+xcs0r  C0 WLENC RSTRB SELB0 VDD VSS nand3
 xcs1n  C1 WLENC RSTRB SELB1 VDD VSS nand3
 xcs1m  C1 WLENC RSTRB SELB1 VDD VSS nand3
 xcs1o  C1 WLENC RSTRB SELB1 VDD VSS nand3
+xcs1p  C1 WLENC RSTRB SELB1 VDD VSS nand3
+xcs1q  C1 WLENC RSTRB SELB1 VDD VSS nand3
+xcs1r  C1 WLENC RSTRB SELB1 VDD VSS nand3
 xcs2n  C2 WLENC RSTRB SELB2 VDD VSS nand3
 xcs2m  C2 WLENC RSTRB SELB2 VDD VSS nand3
 xcs2o  C2 WLENC RSTRB SELB2 VDD VSS nand3
+xcs2p  C2 WLENC RSTRB SELB2 VDD VSS nand3
+xcs2q  C2 WLENC RSTRB SELB2 VDD VSS nand3
+xcs2r  C2 WLENC RSTRB SELB2 VDD VSS nand3
 xcs3n  C3 WLENC RSTRB SELB3 VDD VSS nand3
 xcs3m  C3 WLENC RSTRB SELB3 VDD VSS nand3
 xcs3o  C3 WLENC RSTRB SELB3 VDD VSS nand3
+xcs3p  C3 WLENC RSTRB SELB3 VDD VSS nand3
+xcs3q  C3 WLENC RSTRB SELB3 VDD VSS nand3
+xcs3r  C3 WLENC RSTRB SELB3 VDD VSS nand3
 xcs0a SELB0 SEL0 VDD VSS inverter
 xcs0b SELB0 SEL0 VDD VSS inverter
 xcs1a SELB1 SEL1 VDD VSS inverter
@@ -234,8 +253,12 @@ xext12 E11   E12  VDD VSS inverter
 xext13 E12   E13  VDD VSS inverter
 xext14 E13   E14  VDD VSS inverter
 xext15 E14   E15  VDD VSS inverter
-xext16 E15   DEXT VDD VSS inverter
-xext17 DEXT  DEXTB VDD VSS inverter
+xext16 E15   E16  VDD VSS inverter
+xext17 E16   E17  VDD VSS inverter
+xext18 E17   E18  VDD VSS inverter
+xext19 E18   E19  VDD VSS inverter
+xext20 E19   DEXT VDD VSS inverter
+xext21 DEXT  DEXTB VDD VSS inverter
 
 * CLS closes the wordlines and resets ICLK, two gates after DONE0 in a
 * read. It loads 17 drivers and two headers, so eight NAND2 drive it, and
@@ -243,6 +266,9 @@ xext17 DEXT  DEXTB VDD VSS inverter
 xrst1a DONE0 RD    RSTRB VDD VSS nand2
 xrst1b DONE0 RD    RSTRB VDD VSS nand2
 xrst1c DONE0 RD    RSTRB VDD VSS nand2
+xrst1d DONE0 RD    RSTRB VDD VSS nand2
+xrst1e DONE0 RD    RSTRB VDD VSS nand2
+xrst1f DONE0 RD    RSTRB VDD VSS nand2
 xrcl1a DONE0 RD    RCLB  VDD VSS nand2
 xrcl1b DONE0 RD    RCLB  VDD VSS nand2
 xrcl1c DONE0 RD    RCLB  VDD VSS nand2

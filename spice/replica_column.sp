@@ -11,11 +11,11 @@ xrwd  RWLB  CLS  RSUP RWL VDD VSS wl_driver
 crwl RWL VSS 8f
 
 
-* replica bitline, 3 discharging cells and 13 idle cells
+* replica bitline, 2 discharging cells and 14 idle cells
 xpre RBL RBLB PREB VDD precharge
 xrc0   RBL RBLB RWL VDD VSS replica_cell
 xrc1   RBL RBLB RWL VDD VSS replica_cell
-xrc2   RBL RBLB RWL VDD VSS replica_cell
+xrd2   RBL RBLB VSS VDD VSS bitcell
 xrd3   RBL RBLB VSS VDD VSS bitcell
 xrd4   RBL RBLB VSS VDD VSS bitcell
 xrd5   RBL RBLB VSS VDD VSS bitcell
@@ -33,6 +33,7 @@ crbl  RBL  VSS 4.8f
 crblb RBLB VSS 4.8f
 
 * the rest of the wordline load, cells with bitlines held high
+xrl2   VDD VDD RWL VDD VSS bitcell
 xrl3   VDD VDD RWL VDD VSS bitcell
 xrl4   VDD VDD RWL VDD VSS bitcell
 xrl5   VDD VDD RWL VDD VSS bitcell
