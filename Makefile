@@ -95,3 +95,18 @@ check: netlist benches test
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------
+# crossings runs each block's shortest bench at the crossings of the
+# ranges and writes doc/crossings.rst. trim_range runs the split bench
+# with 40 samples at the five corners and writes doc/trim_range.rst.
+
+.PHONY: crossings trim_range
+
+crossings: netlist benches
+	$(PYTHON) benches/crossings.py
+
+trim_range: netlist
+	$(PYTHON) benches/trim_range.py
