@@ -4,13 +4,16 @@
 # ------------------------------------------------------------------
 
 import argparse
+import csv
 import datetime
+import io
 import math
 import re
 import resource
 import subprocess
 import sys
 import textwrap
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,16 +22,12 @@ CONFIG   = "crossings/draintimer.toml"
 DOC      = ROOT / "doc" / "crossings.rst"
 OUT      = "build/crossings"
 JOBS     = 2
-CORNERS  = ["ss_hot_1v62", "ff_cold_1v62", "ff_hot_1v62", "fs_cold_1v62", "sf_hot_1v98"]
 
-# process, supply and temperature of each crossing, as in CONFIG
-CONDITIONS = {
-    "ss_hot_1v62":  ("ss", 1.62, 105),
-    "ff_cold_1v62": ("ff", 1.62, -40),
-    "ff_hot_1v62":  ("ff", 1.62, 105),
-    "fs_cold_1v62": ("fs", 1.62, -40),
-    "sf_hot_1v98":  ("sf", 1.98, 105),
-}
+# process, supply and temperature of each crossing
+with open(ROOT / CONFIG, "rb") as handle:
+    CONDITIONS = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"])
+                  for corner in tomllib.load(handle)["corner"]}
+CORNERS = list(CONDITIONS)
 
 
 class CrossingError(RuntimeError):
@@ -39,31 +38,34 @@ class CrossingError(RuntimeError):
 class Block:
     name: str
     bench: str
-    figures: tuple
+    rows: tuple
     samples: int = 0
 
 
 # signoff takes two samples at least, so the offset bench runs two
 BLOCKS = [
-    Block("control",   "input_window", ("errors",)),
-    Block("sense_amp", "offset",       ("offset_mv",), samples=2),
-    Block("macro",     "smoke",        ("errors",)),
-    Block("power-up",  "power_up",     ("clear_ns",)),
-    Block("bitcell",   "margins",      ("read_margin_mv", "write_margin_mv")),
+    Block("control",   "input_window", ("input_window",)),
+    Block("sense_amp", "offset",       ("sa_offset_samples",), samples=2),
+    Block("macro",     "smoke",        ("rw_crossing",)),
+    Block("power-up",  "power_up",     ("power_up",)),
+    Block("bitcell",   "margins",      ("read_margin", "write_margin")),
 ]
 
 
 # ------------------------------------------------------------------
 # Output of signoff sim
 # ------------------------------------------------------------------
+# The figures are read from spec/values.csv, which holds every row's
+# value at every corner and sample. The summary lines on the terminal
+# stop after 30 figures, so they are only checked for their form.
 
-SUMMARY  = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<mismatch> mismatch)?: (?P<rest>.*)$")
+SUMMARY  = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)( mismatch)?: .*$")
 ROW      = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<detail>.*)$")
-NOMINAL  = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
-SPREAD   = re.compile(r"^(?P<name>\w+)=(?P<low>[^.\s]\S*?)\.\.(?P<high>\S+)\(sigma (?P<sigma>\S+)\)$")
+WHERE    = re.compile(r"^(?P<corner>\w+)( sample (?P<sample>\d+))?$")
 TRAILER  = re.compile(r"^Not a sign-off\.")
 NOTE     = re.compile(r"^note:", re.IGNORECASE)
 MET      = "met on the schematic"
+HEADER   = ["row", "where", "value", "unit", "netlist"]
 
 
 def number(text, what):
@@ -76,37 +78,16 @@ def number(text, what):
     return value
 
 
-def figures_of(rest, mismatch, where):
-    # values of one summary line, or CrossingError for a failed run
-    figures = {}
-    for item in rest.split(", "):
-        match = (SPREAD if mismatch else NOMINAL).match(item.strip())
-        if not match:
-            raise CrossingError(f"{where}: {rest}")
-        name = match.group("name")
-        if name in figures:
-            raise CrossingError(f"{where}: {name} is given twice")
-        if mismatch:
-            low = number(match.group("low"), f"{where} {name}")
-            high = number(match.group("high"), f"{where} {name}")
-            if low > high:
-                raise CrossingError(f"{where}: {name} runs from {low:g} down to {high:g}")
-            figures[name] = (low, high)
-        else:
-            figures[name] = number(match.group("value"), f"{where} {name}")
-    return figures
-
-
 @dataclass
 class Outcome:
     figures: dict = field(default_factory=dict)
+    units: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
 
-def parse(text, block, corners):
-    outcome = Outcome()
+def read_terminal(text, block, outcome):
     for line in text.splitlines():
         line = line.strip()
         if not line or TRAILER.match(line):
@@ -122,32 +103,60 @@ def parse(text, block, corners):
             continue
         summary = SUMMARY.match(line)
         if summary and summary.group("bench") == block.bench:
-            corner = summary.group("corner")
-            mismatch = bool(summary.group("mismatch"))
-            if corner not in corners:
-                outcome.failures.append(f"{block.bench} ran at {corner}, which was not asked for")
-                continue
-            if mismatch != bool(block.samples):
-                kind = "mismatch" if mismatch else "nominal"
-                outcome.failures.append(f"{block.bench} {corner}: unexpected {kind} run")
-                continue
-            try:
-                found = figures_of(summary.group("rest"), mismatch, f"{block.bench} {corner}")
-            except CrossingError as error:
-                outcome.failures.append(str(error))
-                continue
-            if corner in outcome.figures:
-                outcome.failures.append(f"{block.bench} {corner}: two summary lines")
-                continue
-            outcome.figures[corner] = found
             continue
         outcome.failures.append(f"unread line from signoff: {line}")
+    for name in block.rows:
+        if name not in outcome.rows:
+            outcome.failures.append(f"signoff judged no row {name}")
 
-    # every figure at every crossing
+
+def read_values(text, block, corners, outcome):
+    lines = list(csv.reader(io.StringIO(text)))
+    if not lines or lines[0] != HEADER:
+        raise CrossingError(f"values.csv does not start with {','.join(HEADER)}")
+    values = {}
+    for entry in lines[1:]:
+        if len(entry) != len(HEADER):
+            raise CrossingError(f"values.csv line {entry} does not have {len(HEADER)} fields")
+        name, where, value, unit, netlist = entry
+        match = WHERE.match(where)
+        if name not in block.rows or not match:
+            raise CrossingError(f"values.csv holds {name} at {where!r}, which was not asked for")
+        corner, sample = match.group("corner"), match.group("sample")
+        if corner not in corners or bool(sample) != bool(block.samples):
+            raise CrossingError(f"values.csv holds {name} at {where!r}, which was not asked for")
+        if netlist != "schematic":
+            raise CrossingError(f"values.csv holds {name} at {where} on the {netlist} netlist")
+        key = (name, corner, sample)
+        if key in values:
+            raise CrossingError(f"values.csv holds {name} at {where} twice")
+        values[key] = number(value, f"{name} at {where}")
+        outcome.units[name] = unit
+
     for corner in corners:
-        for figure in block.figures:
-            if figure not in outcome.figures.get(corner, {}):
-                outcome.failures.append(f"{block.bench} printed no {figure} at {corner}")
+        found = outcome.figures.setdefault(corner, {})
+        for name in block.rows:
+            taken = [value for (row, place, _), value in values.items()
+                     if row == name and place == corner]
+            if block.samples and len(taken) == block.samples:
+                found[name] = (min(taken), max(taken))
+            elif not block.samples and len(taken) == 1:
+                found[name] = taken[0]
+            else:
+                outcome.failures.append(f"{name} has {len(taken)} values at {corner}")
+
+
+def parse(terminal, values, block, corners):
+    # values is the text of values.csv, or None where signoff left none
+    outcome = Outcome()
+    read_terminal(terminal, block, outcome)
+    if values is None:
+        outcome.failures.append(f"signoff left no values.csv for {block.bench}")
+        return outcome
+    try:
+        read_values(values, block, corners, outcome)
+    except CrossingError as error:
+        outcome.failures.append(str(error))
     return outcome
 
 
@@ -168,17 +177,45 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def folder(block):
+    return ROOT / OUT / block.bench
+
+
 def run(block, jobs):
     words = command(block, jobs)
     print(" ".join(words), flush=True)
     start = cpu_seconds()
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+    seconds = cpu_seconds() - start
     text = result.stdout + result.stderr
     print(text, end="", flush=True)
-    outcome = parse(text, block, CORNERS)
-    if result.returncode != 0 and not outcome.failures:
-        outcome.failures.append(f"signoff sim {block.bench} ended with status {result.returncode}")
-    return outcome, cpu_seconds() - start
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+    (ROOT / OUT / f"{block.bench}.log").write_text(
+        f"status {result.returncode}\ncpu_s {seconds:.1f}\ncommit {revision()}\n{text}")
+    return read(block)
+
+
+def read(block):
+    # the terminal output and values that run() left for one block
+    log = ROOT / OUT / f"{block.bench}.log"
+    if not log.is_file():
+        raise CrossingError(f"{log.relative_to(ROOT)} is missing")
+    status, seconds, commit, text = log_header(log.read_text(), log.relative_to(ROOT))
+    values = folder(block) / "spec" / "values.csv"
+    outcome = parse(text, values.read_text() if values.is_file() else None, block, CORNERS)
+    if status != 0 and not outcome.failures:
+        outcome.failures.append(f"signoff sim {block.bench} ended with status {status}")
+    return outcome, seconds, commit
+
+
+def log_header(text, name):
+    parts = text.split("\n", 3)
+    keys = ("status ", "cpu_s ", "commit ")
+    if len(parts) < 4 or not all(part.startswith(key) for part, key in zip(parts, keys)):
+        raise CrossingError(f"{name} does not start with its status, CPU time and commit")
+    status = number(parts[0][len("status "):], f"{name} status")
+    seconds = number(parts[1][len("cpu_s "):], f"{name} cpu_s")
+    return int(status), seconds, parts[2][len("commit "):].strip(), parts[3]
 
 
 def revision():
@@ -250,10 +287,11 @@ def document(outcomes, date, commit, cpu_minutes, jobs):
     rows = []
     for block in BLOCKS:
         outcome = outcomes[block.name]
-        for figure in block.figures:
-            rows.append([block.name, block.bench, figure]
-                        + [cell(outcome.figures.get(corner, {}).get(figure)) for corner in CORNERS])
-    lines += list_table([10, 12, 16] + [12] * len(CORNERS), ["Block", "Bench", "Figure", *CORNERS],
+        for name in block.rows:
+            unit = outcome.units.get(name, "")
+            rows.append([block.name, block.bench, f"{name} ({unit})" if unit else name]
+                        + [cell(outcome.figures.get(corner, {}).get(name)) for corner in CORNERS])
+    lines += list_table([10, 12, 18] + [12] * len(CORNERS), ["Block", "Bench", "Row", *CORNERS],
                         rows)
     lines.append("")
 
@@ -274,8 +312,8 @@ def document(outcomes, date, commit, cpu_minutes, jobs):
 
     lines += ["4 Run", "-----", ""]
     lines += paragraph(
-        f"The table was written by ``make crossings`` on {date}, at commit {commit}, in "
-        f"{cpu_minutes:.1f} CPU-minutes. It ran the following commands.")
+        f"The runs were made by ``make crossings`` on {date}, at commit {commit}, in "
+        f"{cpu_minutes:.1f} CPU-minutes, with the following commands.")
     lines += ["::", ""]
     lines += ["   " + " ".join(command(block, jobs)) for block in BLOCKS]
     return "\n".join(lines) + "\n"
@@ -288,16 +326,22 @@ def document(outcomes, date, commit, cpu_minutes, jobs):
 def main():
     parser = argparse.ArgumentParser(description="run the shortest benches at the crossings")
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="cores for signoff sim")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs already in build/crossings without running")
     options = parser.parse_args()
 
-    commit = revision()
-    date = datetime.date.today().isoformat()
     outcomes = {}
+    commits = set()
     total = 0.0
     for block in BLOCKS:
-        outcomes[block.name], seconds = run(block, options.jobs)
+        outcome, seconds, commit = read(block) if options.reuse else run(block, options.jobs)
+        outcomes[block.name] = outcome
+        commits.add(commit)
         total += seconds
-    DOC.write_text(document(outcomes, date, commit, total / 60, options.jobs))
+    date = datetime.date.fromtimestamp(
+        max((ROOT / OUT / f"{block.bench}.log").stat().st_mtime for block in BLOCKS))
+    DOC.write_text(document(outcomes, date.isoformat(), ", ".join(sorted(commits)), total / 60,
+                            options.jobs))
     print(f"wrote {DOC.relative_to(ROOT)}")
 
     failed = [f"{block.name}: {line}" for block in BLOCKS for line in outcomes[block.name].failures]

@@ -98,29 +98,34 @@ end
 alter rforceqb = 1e15
 alter vphase dc = 0
 tran 10n 40u 0 10n
-let state = v(xcell.q) - v(xcell.qb)
-let phase = v(phase)
+let state   = v(xcell.q) - v(xcell.qb)
+let phase   = v(phase)
 let holds   = vecmin((state gt 0) + (phase lt 0.9) + (phase gt 1)) gt 0
 let cleared = vecmin((state lt 0) + (phase lt 2.9) + (phase gt 3)) gt 0
 
 let falling_bl  = (phase gt 1) * (phase le 2)
 let falling_blb = phase gt 3
-let flips_high  = vecmax(falling_blb * (state gt 0))
+let flips_low   = vecmax(falling_bl * (state lt 0) * (v(bl) gt 0))
+let flips_high  = vecmax(falling_blb * (state gt 0) * (v(blb) gt 0))
 
 if holds = 0
   echo "write_margin: writing q high from BLB at 0 left q low, so the cell cannot be written"
 else
-  if cleared = 0
-    echo "write_margin: q did not flip low with BL at 0"
+  if flips_low = 0
+    echo "write_margin: q did not flip low before BL fell to 0"
   else
-    if flips_high = 0
-      echo "write_margin: q did not flip high with BLB at 0"
+    if cleared = 0
+      echo "write_margin: q did not stay low after BL returned to vdd"
     else
-      let write_low_mv    = 1000 * vecmax(falling_bl * (state lt 0) * v(bl))
-      let write_high_mv   = 1000 * vecmax(falling_blb * (state gt 0) * v(blb))
-      let lower = write_low_mv le write_high_mv
-      let write_margin_mv = write_low_mv * lower + write_high_mv * (1 - lower)
-      print write_low_mv write_high_mv write_margin_mv
+      if flips_high = 0
+        echo "write_margin: q did not flip high before BLB fell to 0"
+      else
+        let write_low_mv    = 1000 * vecmax(falling_bl * (state lt 0) * v(bl))
+        let write_high_mv   = 1000 * vecmax(falling_blb * (state gt 0) * v(blb))
+        let lower           = write_low_mv le write_high_mv
+        let write_margin_mv = write_low_mv * lower + write_high_mv * (1 - lower)
+        print write_low_mv write_high_mv write_margin_mv
+      end
     end
   end
 end

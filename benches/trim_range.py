@@ -151,12 +151,28 @@ def run(corner, samples, jobs):
     # every code, so only the samples decide whether the record holds.
     words = command(corner, samples, jobs)
     print(" ".join(words), flush=True)
+    start = cpu_seconds()
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+    seconds = cpu_seconds() - start
     text = result.stdout + result.stderr
     print(text, end="", flush=True)
-    log = ROOT / OUT / f"{corner}.log"
-    log.write_text(text)
-    return text
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+    (ROOT / OUT / f"{corner}.log").write_text(
+        f"status {result.returncode}\ncpu_s {seconds:.1f}\ncommit {revision()}\n{text}")
+
+
+def read_log(text, name):
+    # status, CPU seconds, commit and terminal output of one corner
+    parts = text.split("\n", 3)
+    keys = ("status ", "cpu_s ", "commit ")
+    if len(parts) < 4 or not all(part.startswith(key) for part, key in zip(parts, keys)):
+        raise TrimRangeError(f"{name} does not start with its status, CPU time and commit")
+    try:
+        status = int(parts[0][len("status "):])
+        seconds = float(parts[1][len("cpu_s "):])
+    except ValueError as error:
+        raise TrimRangeError(f"{name} has a garbled status or CPU time") from error
+    return status, seconds, parts[2][len("commit "):].strip(), parts[3]
 
 
 def signoff_rows(text):
@@ -298,18 +314,21 @@ def main():
     if options.samples < 2:
         parser.error("a fit needs 2 samples at least")
 
-    commit = revision()
-    start = cpu_seconds()
     rows = []
+    commits = set()
+    seconds = 0.0
     for corner in corners:
         log = ROOT / OUT / f"{corner}.log"
-        if options.reuse:
-            if not log.is_file():
-                raise TrimRangeError(f"{log.relative_to(ROOT)} is missing, so nothing can be reused")
-            rows += signoff_rows(log.read_text())
-        else:
-            (ROOT / OUT).mkdir(parents=True, exist_ok=True)
-            rows += signoff_rows(run(corner, options.samples, options.jobs))
+        if not options.reuse:
+            run(corner, options.samples, options.jobs)
+        if not log.is_file():
+            raise TrimRangeError(f"{log.relative_to(ROOT)} is missing")
+        status, cpu, commit, text = read_log(log.read_text(), log.relative_to(ROOT))
+        rows += signoff_rows(text)
+        if status:
+            rows.append(f"signoff sim ended with status {status} at {corner}")
+        commits.add(commit)
+        seconds += cpu
 
     results = {corner: read_corner(ROOT / OUT / corner, corner, options.samples)
                for corner in corners}
@@ -322,15 +341,9 @@ def main():
 
     date = datetime.date.fromtimestamp(
         max((ROOT / OUT / f"{corner}.log").stat().st_mtime for corner in corners))
-    minutes = (cpu_seconds() - start) / 60
-    if options.reuse:
-        run_note = (f"The table was written by ``benches/trim_range.py --reuse`` at commit"
-                    f" {commit}, from runs that ended on {date.isoformat()} and were made by"
-                    " the following commands.")
-    else:
-        run_note = (f"The table was written by ``benches/trim_range.py`` on {date.isoformat()},"
-                    f" at commit {commit}, in {minutes:.1f} CPU-minutes. It ran the following"
-                    " commands.")
+    run_note = (f"The runs were made by ``benches/trim_range.py`` on {date.isoformat()}, at"
+                f" commit {', '.join(sorted(commits))}, in {seconds / 60:.1f} CPU-minutes, with"
+                " the following commands.")
     DOC.write_text(document(corners, options.samples, results, fits, rows, run_note,
                             options.jobs))
     print(f"wrote {DOC.relative_to(ROOT)}")

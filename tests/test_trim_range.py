@@ -112,6 +112,19 @@ def test_fit_of_one_sample_fails():
         trim_range.fit({1: Sample(1, 2, 200.0), 2: "command.log is missing"})
 
 
+def test_log_header_round_trip():
+    status, seconds, commit, text = trim_range.read_log(
+        "status 1\ncpu_s 310.5\ncommit abc1234\nsplit tt mismatch: first_code=0\n", "tt.log")
+    assert (status, seconds, commit, text) == (1, 310.5, "abc1234", "split tt mismatch: first_code=0\n")
+
+
+@pytest.mark.parametrize("text", ["", "split tt mismatch: first_code=0\n",
+                                  "status one\ncpu_s 1\ncommit abc\n\n"])
+def test_garbled_log_fails(text):
+    with pytest.raises(trim_range.TrimRangeError):
+        trim_range.read_log(text, "tt.log")
+
+
 def test_document_lists_failed_samples_and_partial_record():
     results = {"tt": {1: Sample(0, 1, 321.0), 2: Sample(1, 2, 300.0), 3: "dv_mv is printed 0 times"}}
     fits = {"tt": trim_range.fit(results["tt"])}
