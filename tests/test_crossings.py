@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -154,3 +155,23 @@ def test_document_keeps_misses_and_failed_cells():
     assert "- bitcell: ``row read_margin, missed" in text
     assert "read_margin (mV)" in text
     assert "signoff sim crossings/draintimer.toml margins --corner " in text
+
+
+# ------------------------------------------------------------------
+# Crossing configuration
+# ------------------------------------------------------------------
+
+def load(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_crossing_configuration_follows_sign_off():
+    crossing = load(crossings.CONFIG)
+    sign_off = load("signoff/draintimer.toml")
+    assert crossing["cell"] == sign_off["cell"]
+    decks = {bench["name"]: bench.get("deck") for bench in sign_off["bench"]}
+    for bench in crossing["bench"]:
+        if bench["name"] in decks:
+            assert bench["deck"] == decks[bench["name"]]
+    assert {bench["name"] for bench in crossing["bench"]} == set(BLOCKS)
