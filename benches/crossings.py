@@ -246,7 +246,7 @@ def list_table(widths, header, rows):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {entry}" for entry in row[1:]]
+        lines += [f"     - {entry}".rstrip() for entry in row[1:]]
     return lines
 
 

@@ -93,12 +93,16 @@ def read_corner(folder, corner, samples):
     results = {}
     for sample in range(1, samples + 1):
         log = found.get(sample, bench / f"{corner}_sample_{sample}") / "command.log"
+        if not log.is_file():
+            results[sample] = f"{log.relative_to(folder)} is missing"
+            continue
+        text = log.read_text()
         try:
-            if not log.is_file():
-                raise TrimRangeError(f"{log.relative_to(folder)} is missing")
-            results[sample] = parse_sample(log.read_text())
+            results[sample] = parse_sample(text)
         except TrimRangeError as error:
-            results[sample] = str(error)
+            # the bench's own last line usually names the cause
+            last = next((line.strip() for line in reversed(text.splitlines()) if line.strip()), "")
+            results[sample] = f"{error}; the log ends with: {last}" if last else str(error)
     return results
 
 
@@ -199,7 +203,7 @@ def list_table(widths, header, rows):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {entry}" for entry in row[1:]]
+        lines += [f"     - {entry}".rstrip() for entry in row[1:]]
     return lines
 
 

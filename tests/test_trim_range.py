@@ -62,6 +62,7 @@ def test_corner_marks_missing_and_failed_samples(tmp_path):
     assert results[1] == Sample(0, 1, pytest.approx(321.061325))
     assert "command.log is missing" in results[2]
     assert "dv_mv is printed 0 times" in results[3]
+    assert results[3].endswith("the log ends with: cpu_s = 92.6")
 
 
 def test_corner_with_extra_samples_fails(tmp_path):
