@@ -133,17 +133,20 @@ def read_values(text, block, corners, outcome):
         values[key] = number(value, f"{name} at {where}")
         outcome.units[name] = unit
 
-    for corner in corners:
-        found = outcome.figures.setdefault(corner, {})
-        for name in block.rows:
+    expected = block.samples or 1
+    for name in block.rows:
+        short = []
+        for corner in corners:
             taken = [value for (row, place, _), value in values.items()
                      if row == name and place == corner]
-            if block.samples and len(taken) == block.samples:
-                found[name] = (min(taken), max(taken))
-            elif not block.samples and len(taken) == 1:
-                found[name] = taken[0]
+            if len(taken) != expected:
+                short.append(f"{len(taken)} of {expected} at {corner}")
+            elif block.samples:
+                outcome.figures.setdefault(corner, {})[name] = (min(taken), max(taken))
             else:
-                outcome.failures.append(f"{name} has {len(taken)} values at {corner}")
+                outcome.figures.setdefault(corner, {})[name] = taken[0]
+        if short:
+            outcome.failures.append(f"{name} gave " + ", ".join(short))
 
 
 def parse(terminal, values, block, corners):
@@ -216,6 +219,13 @@ def log_header(text, name):
     status = number(parts[0][len("status "):], f"{name} status")
     seconds = number(parts[1][len("cpu_s "):], f"{name} cpu_s")
     return int(status), seconds, parts[2][len("commit "):].strip(), parts[3]
+
+
+def commit_words(commits):
+    names = sorted(commits)
+    if len(names) == 1:
+        return f"commit {names[0]}"
+    return f"commits {', '.join(names[:-1])} and {names[-1]}"
 
 
 def revision():
@@ -312,7 +322,7 @@ def document(outcomes, date, commit, cpu_minutes, jobs):
 
     lines += ["4 Run", "-----", ""]
     lines += paragraph(
-        f"The runs were made by ``make crossings`` on {date}, at commit {commit}, in "
+        f"The runs were made by ``make crossings`` on {date}, at {commit}, in "
         f"{cpu_minutes:.1f} CPU-minutes, with the following commands.")
     lines += ["::", ""]
     lines += ["   " + " ".join(command(block, jobs)) for block in BLOCKS]
@@ -340,7 +350,7 @@ def main():
         total += seconds
     date = datetime.date.fromtimestamp(
         max((ROOT / OUT / f"{block.bench}.log").stat().st_mtime for block in BLOCKS))
-    DOC.write_text(document(outcomes, date.isoformat(), ", ".join(sorted(commits)), total / 60,
+    DOC.write_text(document(outcomes, date.isoformat(), commit_words(commits), total / 60,
                             options.jobs))
     print(f"wrote {DOC.relative_to(ROOT)}")
 

@@ -345,9 +345,11 @@ def main():
 
     date = datetime.date.fromtimestamp(
         max((ROOT / OUT / f"{corner}.log").stat().st_mtime for corner in corners))
+    names = sorted(commits)
+    where = (f"commit {names[0]}" if len(names) == 1
+             else f"commits {', '.join(names[:-1])} and {names[-1]}")
     run_note = (f"The runs were made by ``benches/trim_range.py`` on {date.isoformat()}, at"
-                f" commit {', '.join(sorted(commits))}, in {seconds / 60:.1f} CPU-minutes, with"
-                " the following commands.")
+                f" {where}, in {seconds / 60:.1f} CPU-minutes, with the following commands.")
     DOC.write_text(document(corners, options.samples, results, fits, rows, run_note,
                             options.jobs))
     print(f"wrote {DOC.relative_to(ROOT)}")

@@ -68,14 +68,14 @@ def test_missed_row_and_missing_value_are_failures():
     text = failures(outcome)
     assert "row read_margin, missed" in text
     assert "row write_margin, not measured" in text
-    assert "write_margin has 0 values at fs_cold_1v62" in text
+    assert "write_margin gave 0 of 1 at fs_cold_1v62" in text
     assert outcome.figures["sf_hot_1v98"]["read_margin"] == pytest.approx(35.5)
 
 
 def test_run_without_figures_is_a_failure():
     outcome = parse("crossings_failed_run", "smoke")
     text = failures(outcome)
-    assert "rw_crossing has 0 values at ff_hot_1v62" in text
+    assert "rw_crossing gave 0 of 1 at ff_hot_1v62" in text
     assert "row rw_crossing, missed" in text
     assert outcome.figures["sf_hot_1v98"]["rw_crossing"] == 2
 
@@ -125,7 +125,7 @@ def test_row_not_judged_fails():
 def test_one_sample_of_two_fails():
     values = HEADER + "sa_offset_samples,ss_hot_1v62 sample 1,4.0,mV,schematic\n"
     outcome = parse("crossings_offset", "offset", values)
-    assert "sa_offset_samples has 1 values at ss_hot_1v62" in failures(outcome)
+    assert "sa_offset_samples gave 1 of 2 at ss_hot_1v62, 0 of 2 at ff_cold_1v62" in failures(outcome)
 
 
 # ------------------------------------------------------------------
