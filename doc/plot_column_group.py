@@ -13,7 +13,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/column_group.gds"
 PICTURE = ROOT / "doc/column_group.png"
-PIXELS = (300, 1200)
+WIDTH_PIXELS = 300
 
 # GDS layer: fill colour, stipple (1 solid, 5 hatched)
 LAYERS = {
@@ -51,7 +51,9 @@ def main():
     if shown == 0:
         sys.exit(f"{GDS} holds none of the drawn layers")
     view.zoom_fit()
-    view.save_image(str(PICTURE), *PIXELS)
+    box = view.cellview(0).cell.dbbox()
+    height = round(WIDTH_PIXELS * box.height() / box.width())
+    view.save_image(str(PICTURE), WIDTH_PIXELS, height)
     print(f"wrote {PICTURE}")
 
 

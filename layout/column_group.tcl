@@ -7,6 +7,7 @@ namespace import draw::*
 
 set gds_out build/layout/column_group.gds
 load column_group
+set draw::parent column_group
 box 0um 0um 0um 0um
 
 # ------------------------------------------------------------------
@@ -275,7 +276,7 @@ set unit_pitch 1.5
 
 # tail
 set tail_y [expr {$band_vss_y - $rail_gap - 0.275 - $sa_tail_w / 2}]
-device sa_tail nfet_01v8 $centre $tail_y $sa_tail_w $sa_tail_l
+device sa_tail nfet_01v8 $centre $tail_y $sa_tail_w $sa_tail_l 1 bottom
 extend sa_tail 1 $band_vss_y
 set sae_top_y [gate_y sa_tail -1]
 set sae_top_x [expr {$centre + 0.3}]
@@ -325,13 +326,15 @@ hwire metal1 $diffn_y [stripe sa_in 4] [stripe sa_in 6] 0.26
 hwire metal2 $diffp_y [stripe sa_in 2] [stripe sa_in 8] 0.26
 foreach k {2 8} { via1 [stripe sa_in $k] $diffp_y }
 
-# latch units, n above p
-set lp_y [expr {$ln_y - 3.2}]
+# Latch units, n above p, with the rows 1.2 um apart so that the drain
+# joins and gate links stay short. setb and resetb cross at the two
+# gate contact levels.
+set lp_y [expr {$ln_y - $sa_ln_w / 4 - 1.2 - $sa_lp_w / 4}]
 set units {}
 foreach {name offset side} {set1 -1.5 1 reset1 -0.5 1 reset2 0.5 -1 set2 1.5 -1} {
     set x [expr {$centre + $offset * $unit_pitch}]
-    device sa_n$name nfet_01v8 $x $ln_y [expr {$sa_ln_w / 2}] $sa_latch_l
-    device sa_p$name pfet_01v8 $x $lp_y [expr {$sa_lp_w / 2}] $sa_latch_l
+    device sa_n$name nfet_01v8 $x $ln_y [expr {$sa_ln_w / 2}] $sa_latch_l 1 bottom
+    device sa_p$name pfet_01v8 $x $lp_y [expr {$sa_lp_w / 2}] $sa_latch_l 1 top
     set source($name) [expr {$side > 0 ? [left sa_n$name] : [right sa_n$name]}]
     set drain($name)  [expr {$side > 0 ? [right sa_n$name] : [left sa_n$name]}]
     set tap($name)    [expr {$x - $side * 0.3}]
@@ -341,8 +344,8 @@ foreach {name offset side} {set1 -1.5 1 reset1 -0.5 1 reset2 0.5 -1 set2 1.5 -1}
 }
 set dummy_x [list [expr {$centre - 2.5 * $unit_pitch + 0.3}] [expr {$centre + 2.5 * $unit_pitch - 0.3}]]
 foreach x $dummy_x side {l r} {
-    device sa_ndummy$side nfet_01v8 $x $ln_y [expr {$sa_ln_w / 2}] $sa_latch_l
-    device sa_pdummy$side pfet_01v8 $x $lp_y [expr {$sa_lp_w / 2}] $sa_latch_l
+    device sa_ndummy$side nfet_01v8 $x $ln_y [expr {$sa_ln_w / 2}] $sa_latch_l 1 bottom
+    device sa_pdummy$side pfet_01v8 $x $lp_y [expr {$sa_lp_w / 2}] $sa_latch_l 1 bottom
 }
 
 # sources from the input drains
@@ -353,8 +356,8 @@ foreach {name k} {set1 2 reset1 4 reset2 6 set2 8} {
 }
 
 # cross-coupling: setb in metal2, resetb in metal3
-set setb_y   [expr {$ln_y - 1.2}]
-set resetb_y [expr {$ln_y - 1.9}]
+set setb_y   [gate_y sa_nset1 -1]
+set resetb_y [gate_y sa_pset1 1]
 foreach {name line} {set1 resetb_y set2 resetb_y reset1 setb_y reset2 setb_y} {
     set y [set $line]
     hwire li $y $tap($name) [param sa_n$name x] 0.17
@@ -369,31 +372,28 @@ foreach name {reset1 reset2} {
 }
 hwire metal2 $setb_y $drain(set1) $drain(set2) 0.26
 
-# reset pfets beside the latch, gates on SAE
+# Reset pfets beside the latch dummies, gates on SAE. The setb and
+# resetb resets take the inner places, because the load on those two
+# nodes sets the regeneration time. The diffp and diffn resets sit
+# outside them.
 set reset_x {0.9 1.9 11.3 12.3}
-foreach name {rsetb rdiffp rdiffn rresetb} x $reset_x {
-    device sa_$name pfet_01v8 $x $lp_y $sa_reset_w $sa_reset_l
+foreach name {rdiffp rsetb rresetb rdiffn} x $reset_x {
+    device sa_$name pfet_01v8 $x $lp_y $sa_reset_w $sa_reset_l 1 top
 }
 set sa_vdd_y [expr {[gate_y sa_pset1 -1] - $rail_gap}]
-rect nwell 0 [expr {$ln_y - 1.6}] $width [expr {$sa_vdd_y - 0.4}]
+rect nwell 0 [expr {[edge_y sa_nset1 -1] - 0.5}] $width [expr {$sa_vdd_y - 0.4}]
 tap n 0.2 [expr {$width - 0.2}] $sa_vdd_y
-foreach {name k} {rsetb 1 rdiffp 0 rdiffn 1 rresetb 0} { extend sa_$name $k $sa_vdd_y }
+foreach {name k} {rdiffp 1 rsetb 0 rresetb 1 rdiffn 0} { extend sa_$name $k $sa_vdd_y }
 foreach name $units {
     extend sa_p$name [expr {$drain($name) > [param sa_p$name x] ? 0 : 1}] $sa_vdd_y
 }
 set sae_x {1.4 11.8}
-foreach {first second} {rsetb rdiffp rdiffn rresetb} x $sae_x {
+foreach {first second} {rdiffp rsetb rresetb rdiffn} x $sae_x {
     gate_tap sa_$first 0 1
     gate_tap sa_$second 0 1
     hwire metal1 [gate_y sa_$first 1] [gate sa_$first 0] [gate sa_$second 0] 0.23
     via1 $x [gate_y sa_$first 1] h
-    vwire metal2 $x [gate_y sa_$first 1] $lp_y
-    via2 $x $lp_y
 }
-hwire metal3 $lp_y [lindex $sae_x 0] [lindex $sae_x 1] $m3_width
-vwire metal2 [lindex $sae_x 0] $lp_y $sae_top_y
-via2 [lindex $sae_x 0] $sae_top_y
-hwire metal3 $sae_top_y [lindex $sae_x 0] $sae_top_x $m3_width
 
 # dummies: n on VSS, p on VDD
 foreach side {l r} outer {0 1} {
@@ -412,12 +412,10 @@ foreach side {l r} outer {0 1} {
     via1 $x $band_vss_y h
 }
 
-# setb and resetb out to the reset pfets and down to the output latch
-set setb_x   [left sa_rsetb]
-set resetb_x [right sa_rresetb]
-via2 $drain(set1) $setb_y
-hwire metal3 $setb_y $setb_x $drain(set1) $m3_width
-via2 $setb_x $setb_y
+# setb and resetb out to their reset pfets
+set setb_x   [right sa_rsetb]
+set resetb_x [left sa_rresetb]
+hwire metal2 $setb_y $setb_x $drain(set1) 0.26
 hwire metal3 $resetb_y $tap(set1) $resetb_x $m3_width
 via2 $resetb_x $resetb_y
 foreach x [list $setb_x $resetb_x] y [list $setb_y $resetb_y] {
@@ -426,8 +424,8 @@ foreach x [list $setb_x $resetb_x] y [list $setb_y $resetb_y] {
 }
 
 # diffp and diffn out to their reset pfets
-set diffp_x [right sa_rdiffp]
-set diffn_x [left sa_rdiffn]
+set diffp_x [left sa_rdiffp]
+set diffn_x [right sa_rdiffn]
 via2 [stripe sa_in 2] $diffp_y
 hwire metal3 $diffp_y $diffp_x [stripe sa_in 2] $m3_width
 via2 $diffp_x $diffp_y
@@ -441,51 +439,27 @@ vwire metal2 $diffn_x $diffn_y $lp_y
 via1 $diffn_x $lp_y
 
 # ------------------------------------------------------------------
-# Output latch, DOUT driver and SAE gate
+# Logic columns
 # ------------------------------------------------------------------
-# One row of logic columns, each an n device under a p device with
-# the gates joined in li across the gap. The latch NAND2s sit under
-# the latch units, where setb and resetb come straight down.
+# A logic column is a p device and an n device at one x, with the
+# gates joined in li across the gap between them. Only the gate
+# contacts that face the gap are drawn, unless the p gate is also
+# tapped on its far side.
 
-set sr_p_w      0.84
-set sr_n_w      1.0
-set buf_p_w     0.84
-set buf_n_w     0.42
-set out_p_w     2.0
-set out_n_w     1.0
-set nand_p_w    0.84
-set nand_n_w    0.84
-set inv_p_w     0.84
-set inv_n_w     0.42
 set logic_l     0.15
 
-# name x p_w n_w
-set columns [list \
-    sae_rd   0.75  $nand_p_w $nand_n_w \
-    sae_done 1.95  $nand_p_w $nand_n_w \
-    sae_inv  3.15  $inv_p_w  $inv_n_w \
-    qb_set   [expr {$tap(set1) + 0.3}] $sr_p_w $sr_n_w \
-    qb_hold  5.65  $sr_p_w   $sr_n_w \
-    q_hold   6.95  $sr_p_w   $sr_n_w \
-    q_set    [expr {$drain(set2) - 0.3}] $sr_p_w $sr_n_w \
-    buffer   9.55  $buf_p_w  $buf_n_w \
-    output   10.85 $out_p_w  $out_n_w]
-
-set logic_pb  [expr {$sa_vdd_y - 0.89 - $out_p_w}]
-set q_track   [expr {$logic_pb - 0.9}]
-set qb_track  [expr {$q_track - $track}]
-set logic_nt  [expr {$qb_track - 0.75}]
-set logic_vss_y [expr {$logic_nt - $out_n_w - 0.275 - $rail_gap}]
-foreach {name x p_w n_w} $columns {
-    device lp_$name pfet_01v8 $x [expr {$logic_pb + $p_w / 2}] $p_w $logic_l
-    device ln_$name nfet_01v8 $x [expr {$logic_nt - $n_w / 2}] $n_w $logic_l
+proc column {name x p_y p_w n_y n_w {p_contacts inner}} {
+    global column_x logic_l
+    set side [expr {$p_y > $n_y ? 1 : -1}]
+    set p_facing [expr {$side > 0 ? "bottom" : "top"}]
+    set n_facing [expr {$side > 0 ? "top" : "bottom"}]
+    device lp_$name pfet_01v8 $x $p_y $p_w $logic_l 1 [expr {$p_contacts eq "inner" ? $p_facing : "both"}]
+    device ln_$name nfet_01v8 $x $n_y $n_w $logic_l 1 $n_facing
     set column_x($name) $x
-    vwire li $x [gate_y lp_$name -1] [gate_y ln_$name 1] 0.17
+    vwire li $x [gate_y lp_$name [expr {-$side}]] [gate_y ln_$name $side] 0.17
 }
-rect nwell 0 $sa_vdd_y $width [expr {$logic_pb - 0.5}]
-tap p 0.2 [expr {$width - 0.2}] $logic_vss_y
 
-# gate taps on li stubs, side -1 or 1 of the column
+# gate tap on an li stub, side -1 or 1 of the column
 proc logic_tap {name side y {top 1}} {
     global column_x
     set x [expr {$column_x($name) + $side * 0.3}]
@@ -496,139 +470,207 @@ proc logic_tap {name side y {top 1}} {
     return $x
 }
 
-# supplies
-foreach {name k} {sae_rd 0 sae_done 1 sae_inv 0 qb_set 0 qb_hold 1 q_hold 0 q_set 1 buffer 0 output 0} {
-    extend lp_$name $k $sa_vdd_y
-}
-foreach {name k} {sae_rd 0 sae_inv 0 qb_set 0 q_set 1 buffer 0 output 0} {
-    extend ln_$name $k $logic_vss_y
+# metal1 from the p drain to the n drain at stripe k, across the gap
+proc column_out {name k} {
+    set side [expr {[param lp_$name y] > [param ln_$name y] ? 1 : -1}]
+    set x [stripe lp_$name $k]
+    vwire metal1 $x [edge_y lp_$name [expr {-$side}]] [edge_y ln_$name $side] 0.23
+    return $x
 }
 
-# NAND2 outputs and series stacks
-foreach {a b} {sae_rd sae_done qb_set qb_hold q_set q_hold} {
+# NAND2 from columns a (input at the rail end of the stack) and b
+# (input at the output end): p devices in parallel, n devices in
+# series joined beyond the n row at mid_y
+proc nand_pair {a b mid_y} {
+    global column_x
     set inward [expr {$column_x($a) < $column_x($b)}]
     set out_x [expr {$inward ? [left lp_$b] : [right lp_$b]}]
     hwire metal1 [param lp_$a y] [expr {$inward ? [right lp_$a] : [left lp_$a]}] $out_x 0.23
-    vwire metal1 $out_x [edge_y lp_$b -1] [edge_y ln_$b 1] 0.23
-    set mid_y [gate_y ln_$a -1]
+    if {[param lp_$a y] != [param lp_$b y]} {
+        vwire metal1 $out_x [param lp_$a y] [param lp_$b y] 0.23
+    }
+    column_out $b [expr {1 - $inward}]
     extend ln_$a $inward $mid_y
     extend ln_$b $inward $mid_y
     hwire metal1 $mid_y [stripe ln_$a $inward] [stripe ln_$b $inward] 0.23
-    set nand_out($b) $out_x
+    return $out_x
 }
 
-# inverter outputs
-foreach name {sae_inv buffer output} {
-    vwire metal1 [right lp_$name] [edge_y lp_$name -1] [edge_y ln_$name 1] 0.23
+# ------------------------------------------------------------------
+# Output latch and DOUT driver
+# ------------------------------------------------------------------
+# The set devices hang from the sense amplifier's VDD rail, so that
+# setb and resetb drop straight onto their top gate contacts. The other
+# p devices stand on the gap, which keeps the q and qb gate links
+# short. The last SAE inverter sits at the left end, under the SAE
+# riser.
+
+set sr_p_w      0.84
+set sr_n_w      1.0
+set buf_p_w     0.84
+set buf_n_w     0.42
+set out_p_w     2.0
+set out_n_w     1.0
+set inv_p_w     0.84
+set inv_n_w     0.42
+
+set out_p_top   [expr {$sa_vdd_y - 0.89}]
+set q_y         [expr {$out_p_top - $out_p_w - 0.32}]
+set qb_y        [expr {$q_y - 0.75}]
+set out_n_top   [expr {$qb_y - 0.275}]
+set out_n_bot   [expr {$out_n_top - $sr_n_w}]
+set logic_vss_y [expr {$out_n_bot - 0.275 - $rail_gap}]
+
+# name x p_w n_w
+set columns [list \
+    sae_last 1.18  $inv_p_w  $inv_n_w \
+    qb_set   [expr {$tap(set1) + 0.3}] $sr_p_w $sr_n_w \
+    qb_hold  5.65  $sr_p_w   $sr_n_w \
+    q_hold   6.95  $sr_p_w   $sr_n_w \
+    q_set    [expr {$drain(set2) - 0.3}] $sr_p_w $sr_n_w \
+    buffer   9.55  $buf_p_w  $buf_n_w \
+    output   10.85 $out_p_w  $out_n_w]
+set out_p_bot [expr {$out_p_top - $out_p_w}]
+foreach {name x p_w n_w} $columns {
+    if {$name in {qb_set q_set}} {
+        column $name $x [expr {$out_p_top - $p_w / 2}] $p_w [expr {$out_n_bot + $n_w / 2}] $n_w both
+    } else {
+        column $name $x [expr {$out_p_bot + $p_w / 2}] $p_w [expr {$out_n_bot + $n_w / 2}] $n_w
+    }
+}
+rect nwell 0 $sa_vdd_y $width [expr {$out_p_top - $out_p_w - 0.55}]
+tap p 0.2 [expr {$width - 0.2}] $logic_vss_y
+
+# supplies
+foreach {name k} {sae_last 0 qb_set 0 qb_hold 1 q_hold 0 q_set 1 buffer 0 output 0} {
+    extend lp_$name $k $sa_vdd_y
+}
+foreach {name k} {sae_last 0 qb_set 0 q_set 1 buffer 0 output 0} {
+    extend ln_$name $k $logic_vss_y
 }
 
-# latch inputs straight down from the sense amplifier
-vwire metal2 $tap(set1) $resetb_y $q_track
-logic_tap qb_set -1 $q_track 2
-vwire metal2 $drain(set2) $setb_y $q_track
-logic_tap q_set 1 $q_track 2
+# latch NAND2s and inverter outputs
+set stack_y [gate_y ln_qb_set -1]
+set qb_x [nand_pair qb_set qb_hold $stack_y]
+set q_x  [nand_pair q_set q_hold $stack_y]
+set sae_riser_x [column_out sae_last 1]
+set doutb_x [column_out buffer 1]
+set dout_x [column_out output 1]
 
-# qb on the upper track, q on the lower
-via1 $nand_out(qb_hold) $q_track h
-hwire metal2 $q_track $nand_out(qb_hold) [logic_tap q_hold -1 $q_track 2] 0.26
-via1 $nand_out(q_hold) $qb_track h
-hwire metal2 $qb_track [logic_tap qb_hold 1 $qb_track 2] [logic_tap buffer -1 $qb_track 2] 0.26
+# setb and resetb onto the top gate contacts of the set devices
+set set_gate_y [gate_y lp_qb_set 1]
+set x [logic_tap qb_set 1 $set_gate_y 2]
+vwire metal2 $tap(set1) $resetb_y $set_gate_y
+hwire metal2 $set_gate_y $tap(set1) $x 0.26
+set x [logic_tap q_set -1 $set_gate_y 2]
+vwire metal2 $drain(set2) $setb_y $set_gate_y
+hwire metal2 $set_gate_y $x $drain(set2) 0.26
 
-# doutb and SAEB jumpers
-foreach {from start to} [list buffer [right lp_buffer] output sae_done $nand_out(sae_done) sae_inv] {
-    hwire metal1 $q_track $start [logic_tap $to -1 $q_track] 0.23
+# q on the upper level, qb on the lower, so they run apart
+set q_left [logic_tap qb_hold 1 $q_y 2]
+set q_right [logic_tap buffer -1 $q_y 2]
+via1 $q_x $q_y h
+hwire metal2 $q_y $q_left $q_right 0.26
+via1 $qb_x $qb_y h
+hwire metal2 $qb_y $qb_x [logic_tap q_hold -1 $qb_y 2] 0.26
+
+# doutb to the driver, DOUT out to the right edge
+hwire metal1 $qb_y $doutb_x [logic_tap output -1 $qb_y] 0.23
+via1 $dout_x $qb_y h
+via2 $dout_x $qb_y
+hwire metal3 $qb_y $dout_x $width $m3_width
+
+# SAE riser from the last inverter to the reset pfets and the tail
+set sae_riser_y [param lp_sae_last y]
+via1 $sae_riser_x $sae_riser_y
+vwire metal2 $sae_riser_x $sae_riser_y $sae_top_y
+via2 $sae_riser_x $sa_vdd_y
+hwire metal3 $sa_vdd_y $sae_riser_x [lindex $sae_x 1] $m3_width
+via2 [lindex $sae_x 1] $sa_vdd_y
+vwire metal2 [lindex $sae_x 1] $sa_vdd_y [gate_y sa_rresetb 1]
+via2 $sae_riser_x $sae_top_y
+hwire metal3 $sae_top_y $sae_riser_x $sae_top_x $m3_width
+
+# ------------------------------------------------------------------
+# SAE gate
+# ------------------------------------------------------------------
+# The NAND2 of DONE and RD, then the inverter chain, runs from right
+# to left. Its last inverter is the one at the left end of the output
+# row. The inverters face left, so each output meets the next gate.
+
+set sae_inverters   5
+set sae_nand_p_w    0.84
+set sae_nand_n_w    0.84
+
+set sae_n_top [expr {$logic_vss_y - 0.275 - $rail_gap}]
+set chain_y   [expr {$sae_n_top - $sae_nand_n_w - 0.75}]
+set rd_track  [expr {$chain_y - $track}]
+set sae_p_top [expr {$rd_track - 0.75}]
+set sae_vdd_y [expr {$sae_p_top - $sae_nand_p_w - 0.32 - $rail_gap}]
+
+# the last chain inverter's output lines up with the input tap of
+# the final one above it
+set chain_x [expr {$column_x(sae_last) - 0.3 + 0.22}]
+set chain {}
+for {set k [expr {$sae_inverters - 1}]} {$k >= 1} {incr k -1} {
+    lappend chain sae_inv$k $inv_p_w $inv_n_w
+}
+lappend chain sae_done $sae_nand_p_w $sae_nand_n_w sae_rd $sae_nand_p_w $sae_nand_n_w
+set x $chain_x
+foreach {name p_w n_w} $chain {
+    column $name $x [expr {$sae_p_top - $p_w / 2}] $p_w [expr {$sae_n_top - $n_w / 2}] $n_w
+    set x [expr {$x + 1.3}]
+}
+rect nwell 0 [expr {$sae_p_top + 0.55}] $width [expr {$sae_vdd_y - 0.4}]
+tap n 0.2 [expr {$width - 0.2}] $sae_vdd_y
+
+set stage_out [nand_pair sae_rd sae_done [gate_y ln_sae_rd 1]]
+extend lp_sae_done 0 $sae_vdd_y
+extend lp_sae_rd 1 $sae_vdd_y
+extend ln_sae_rd 1 $logic_vss_y
+for {set k 1} {$k < $sae_inverters} {incr k} {
+    set name sae_inv$k
+    extend lp_$name 1 $sae_vdd_y
+    extend ln_$name 1 $logic_vss_y
+    hwire metal1 $chain_y [logic_tap $name 1 $chain_y] $stage_out 0.23
+    set stage_out [column_out $name 0]
 }
 
-# DOUT out to the right edge
-set dout_y [param ln_output y]
-via1 [right ln_output] $dout_y
-via2 [right ln_output] $dout_y
-hwire metal3 $dout_y [right ln_output] $width $m3_width
+# last chain output up to the final inverter
+via1 $stage_out $chain_y h
+vwire metal2 $stage_out $chain_y $qb_y
+logic_tap sae_last -1 $qb_y 2
 
-# SAE up to the sense amplifier
-set sae_x_out [right lp_sae_inv]
-via1 $sae_x_out [param lp_sae_inv y]
-vwire metal2 $sae_x_out [param lp_sae_inv y] $lp_y
-via2 $sae_x_out $lp_y
-
-# RD from its port line, DONE from the trim delay below
-set rd_track $logic_vss_y
-set rd_x [logic_tap sae_rd 1 $q_track 2]
-vwire metal2 $rd_x $q_track $rd_track
-via2 $rd_x $rd_track
+# RD from its port line, DONE tap for the trim delay below
+logic_tap sae_rd 1 $rd_track 3
 hwire metal3 $rd_track 0 $width $m3_width
-set done_x [logic_tap sae_done 1 $qb_track 2]
-set done_y [param ln_output y]
-vwire metal2 $done_x $qb_track $done_y
-via2 $done_x $done_y
+set done_x [logic_tap sae_done -1 $rd_track 2]
 
 # ------------------------------------------------------------------
 # Trim delay
 # ------------------------------------------------------------------
 # The unit capacitors are fingers of one diffusion, placed outwards
 # from the centre in order of bit weight so that every bit shares the
-# array's centroid, with a dummy finger on VSS at each end. Each unit
-# has its own switch directly above it.
+# array's centroid, with a dummy finger on VSS at each end. Above each
+# unit sits its transmission gate, the pfet over the nfet, both
+# draining straight down onto the unit's gate.
 
 set trim_units      {1 2 4}
-set trim_cap_w      3.0
+set trim_cap_w      2.0
 set trim_cap_l      1.0
 set trim_switch_w   1.0
 set trim_i1_p_w     0.84
 set trim_i1_n_w     0.42
-set trim_i2_p_w     1.68
-set trim_i2_n_w     0.84
+set trim_i2_p_w     0.84
+set trim_i2_n_w     0.42
+set trim_i3_p_w     1.68
+set trim_i3_n_w     0.84
+set trim_i4_p_w     3.36
+set trim_i4_n_w     1.68
 set trim_bit_p_w    0.42
 set trim_bit_n_w    0.42
-set trim_l          0.15
 
-# logic columns, n above p: name x p_w n_w
-set trim_columns [list \
-    i1   5.5  $trim_i1_p_w  $trim_i1_n_w \
-    i2   7.56 $trim_i2_p_w  $trim_i2_n_w \
-    bit0 9.2  $trim_bit_p_w $trim_bit_n_w \
-    bit1 10.5 $trim_bit_p_w $trim_bit_n_w \
-    bit2 11.8 $trim_bit_p_w $trim_bit_n_w]
-set trim_n_max [expr {max($trim_i1_n_w, $trim_i2_n_w, $trim_bit_n_w)}]
-set trim_p_max [expr {max($trim_i1_p_w, $trim_i2_p_w, $trim_bit_p_w)}]
-
-set trim_nb [expr {$logic_vss_y - 0.845 - $trim_n_max}]
-set port_tracks {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend port_tracks [expr {$trim_nb - 0.75 - $k * $track}]
-}
-lassign $port_tracks rbl_track t0_track t1_track t2_track
-set trim_pt [expr {[lindex $port_tracks end] - 0.75}]
-foreach {name x p_w n_w} $trim_columns {
-    device tn_$name nfet_01v8 $x [expr {$trim_nb + $n_w / 2}] $n_w $trim_l
-    device tp_$name pfet_01v8 $x [expr {$trim_pt - $p_w / 2}] $p_w $trim_l
-    set column_x($name) $x
-    vwire li $x [gate_y tn_$name -1] [gate_y tp_$name 1] 0.17
-    extend tn_$name 0 $logic_vss_y
-    vwire metal1 [right tn_$name] [edge_y tn_$name -1] [edge_y tp_$name 1] 0.23
-}
-set trim_vdd_y [expr {$trim_pt - $trim_p_max - 0.32 - $rail_gap}]
-foreach {name x p_w n_w} $trim_columns { extend tp_$name 0 $trim_vdd_y }
-
-# inputs from the port lines
-foreach {name line} [list i1 $rbl_track bit0 $t0_track bit1 $t1_track bit2 $t2_track] {
-    logic_tap $name -1 $line 3
-}
-foreach line $port_tracks { hwire metal3 $line 0 $width $m3_width }
-
-# N1 from the first inverter to the second
-set n1_x [right tn_i1]
-set i2_tap [logic_tap i2 -1 $rbl_track]
-hwire metal1 $rbl_track $n1_x $i2_tap 0.23
-
-# DONE from the second inverter up to the SAE gate
-set trim_done_x [right tn_i2]
-hwire metal3 $done_y $done_x $trim_done_x $m3_width
-via2 $trim_done_x $done_y
-vwire metal2 $trim_done_x $done_y [param tn_i2 y]
-via1 $trim_done_x [param tn_i2 y]
-
-# switches and unit capacitors
+# unit order, outwards from the centre
 set cap_units {}
 foreach count $trim_units bit {0 1 2} {
     for {set j 0} {$j < $count} {incr j} { lappend cap_units $bit$j }
@@ -645,12 +687,92 @@ set fingers [expr {[llength $order] + 2}]
 if {($fingers - 1) * ($trim_cap_l + 0.29) + $trim_cap_l + 0.58 > $width - 0.8} {
     error "$fingers capacitor fingers of [format %.2f $trim_cap_l] um do not fit in one row"
 }
-set switch_y [expr {$trim_vdd_y - $rail_gap - 0.32 - $trim_switch_w / 2}]
-set n1_y [expr {$switch_y - $trim_switch_w / 2 - 0.6}]
-set cap_y [expr {$n1_y - 0.6 - 0.275 - $trim_cap_w / 2}]
+
+# The code inverters sit between the switch pfet gates below them, so
+# that their TB risers pass clear of the gate risers. The output
+# inverter (3.36/1.68) is drawn as two halves in parallel.
+set cap_pitch [expr {$trim_cap_l + 0.29}]
+set cap_gate0 [expr {$centre - (([llength $order] + 1) * $cap_pitch + $trim_cap_l + 0.58) / 2 \
+    + $trim_cap_l / 2 + 0.29}]
+set bit_x {}
+for {set bit 0} {$bit < 3} {incr bit} {
+    lappend bit_x [expr {$cap_gate0 + ($bit + 1.5) * $cap_pitch - 0.44}]
+}
+set i4_x [expr {[lindex $bit_x end] + 1.05}]
+set i4_half_p_w [expr {$trim_i4_p_w / 2}]
+set i4_half_n_w [expr {$trim_i4_n_w / 2}]
+
+# name x p_w n_w output_stripe
+set trim_columns [list \
+    bit0 [lindex $bit_x 0]    $trim_bit_p_w $trim_bit_n_w 1 \
+    bit1 [lindex $bit_x 1]    $trim_bit_p_w $trim_bit_n_w 1 \
+    bit2 [lindex $bit_x 2]    $trim_bit_p_w $trim_bit_n_w 1 \
+    i4b  $i4_x                $i4_half_p_w  $i4_half_n_w  1 \
+    i4a  [expr {$i4_x + 1.3}] $i4_half_p_w  $i4_half_n_w  0 \
+    i3   [expr {$i4_x + 2.6}] $trim_i3_p_w  $trim_i3_n_w  0 \
+    i2   [expr {$i4_x + 3.9}] $trim_i2_p_w  $trim_i2_n_w  0 \
+    i1   [expr {$i4_x + 5.2}] $trim_i1_p_w  $trim_i1_n_w  1]
+set trim_n_max 0
+set trim_p_max 0
+foreach {name x p_w n_w out} $trim_columns {
+    set trim_n_max [expr {max($trim_n_max, $n_w)}]
+    set trim_p_max [expr {max($trim_p_max, $p_w)}]
+}
+
+set trim_vss_y [expr {$sae_vdd_y - 0.9}]
+set trim_nb [expr {$trim_vss_y - 0.275 - $rail_gap - $trim_n_max}]
+set port_tracks {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend port_tracks [expr {$trim_nb - 0.75 - $k * $track}]
+}
+lassign $port_tracks rbl_track t0_track t1_track t2_track
+set trim_pt [expr {[lindex $port_tracks end] - 0.75}]
+foreach {name x p_w n_w out} $trim_columns {
+    column $name $x [expr {$trim_pt - $p_w / 2}] $p_w [expr {$trim_nb + $n_w / 2}] $n_w
+    set output($name) [column_out $name $out]
+    extend ln_$name [expr {1 - $out}] $trim_vss_y
+}
+set trim_vdd_y [expr {$trim_pt - $trim_p_max - 0.32 - $rail_gap}]
+foreach {name x p_w n_w out} $trim_columns { extend lp_$name [expr {1 - $out}] $trim_vdd_y }
+tap p 0.2 [expr {$width - 0.2}] $trim_vss_y
+
+# RBL_DET, N1, N2 and N3 along the chain
+logic_tap i1 -1 $rbl_track 3
+foreach {from to} {i1 i2 i2 i3 i3 i4a} {
+    hwire metal1 $t0_track $output($from) [logic_tap $to 1 $t0_track] 0.23
+}
+hwire li $t1_track $column_x(i4b) $column_x(i4a) 0.17
+
+# DONE from both output halves up to the SAE gate
+hwire metal1 $t2_track $output(i4b) $output(i4a) 0.23
+set trim_done_x [expr {($output(i4b) + $output(i4a)) / 2}]
+via1 $trim_done_x $t2_track h
+vwire metal2 $trim_done_x $t2_track $trim_vss_y
+hwire metal2 $trim_vss_y $trim_done_x $done_x 0.26
+vwire metal2 $done_x $trim_vss_y $rd_track
+
+# code inputs from the port lines
+foreach bit {0 1 2} line [list $t0_track $t1_track $t2_track] {
+    logic_tap bit$bit -1 $line 3
+}
+foreach line $port_tracks { hwire metal3 $line 0 $width $m3_width }
+
+# transmission gates and unit capacitors
+set switch_p_y   [expr {$trim_vdd_y - $rail_gap - 0.32 - $trim_switch_w / 2}]
+set switch_p_bot [expr {$switch_p_y - $trim_switch_w / 2}]
+set n1_y         [expr {$switch_p_bot - 0.6}]
+set switch_n_top [expr {$switch_p_bot - 1.25}]
+set switch_n_y   [expr {$switch_n_top - $trim_switch_w / 2}]
+set switch_gate_y [expr {$switch_n_top - $trim_switch_w - 0.275}]
+set code_tracks {}
+for {set bit 0} {$bit < 3} {incr bit} {
+    lappend code_tracks [expr {$switch_gate_y - 0.55 - $bit * $track}]
+}
+# the code tracks run over the top of the capacitor row
+set cap_y [expr {$switch_gate_y - 0.7 - 0.275 - $trim_cap_w / 2}]
 device trim_cap nfet_01v8 $centre $cap_y $trim_cap_w $trim_cap_l $fingers
 set cap_vss_y [expr {[gate_y trim_cap -1] - $rail_gap}]
-rect nwell 0 [expr {$trim_pt + 0.5}] $width [expr {$switch_y - $trim_switch_w / 2 - 0.55}]
+rect nwell 0 [expr {$trim_pt + 0.55}] $width [expr {$switch_p_bot - 0.55}]
 tap n 0.2 [expr {$width - 0.2}] $trim_vdd_y
 tap p 0.2 [expr {$width - 0.2}] $cap_vss_y
 
@@ -662,31 +784,58 @@ set k 1
 foreach unit $order {
     set bit [string index $unit 0]
     set x [gate trim_cap $k]
-    set name trim_switch$unit
-    device $name pfet_01v8 [expr {$x - 0.22}] $switch_y $trim_switch_w $trim_l
+    lappend unit_x($bit) $x
+
+    # pfet, gate on TBk
+    set name trim_pswitch$unit
+    device $name pfet_01v8 [expr {$x - 0.22}] $switch_p_y $trim_switch_w $logic_l 1 top
     gate_tap $name 0 1
     via1 [gate $name 0] [gate_y $name 1] h
     vwire metal2 [gate $name 0] [gate_y $name 1] [lindex $tb_tracks $bit]
     via2 [gate $name 0] [lindex $tb_tracks $bit]
     extend $name 0 $n1_y
-    via1 [left $name] $n1_y h
-    vwire metal1 $x [edge_y $name -1] [gate_y trim_cap 1] 0.23
+    via1 [left $name] $n1_y
+
+    # nfet, gate on Tk through an li stub clear of the drain
+    set name trim_nswitch$unit
+    device $name nfet_01v8 [expr {$x + 0.22}] $switch_n_y $trim_switch_w $logic_l 1 bottom
+    set tap_x [expr {$x + 0.52}]
+    hwire li $switch_gate_y [gate $name 0] $tap_x 0.17
+    mcon $tap_x $switch_gate_y h
+    via1 $tap_x $switch_gate_y h
+    vwire metal2 $tap_x $switch_gate_y [lindex $code_tracks $bit]
+    via2 $tap_x [lindex $code_tracks $bit]
+    extend $name 1 $n1_y
+    via1 [right $name] $n1_y
+    lappend tap_xs($bit) $tap_x
+
+    # both drains onto the unit's gate
+    vwire metal1 $x [edge_y trim_pswitch$unit -1] [gate_y trim_cap 1] 0.23
     gate_tap trim_cap $k 1
-    extend $name 1 $switch_y
     incr k
 }
-set first_switch trim_switch[lindex $order 0]
-set last_switch trim_switch[lindex $order end]
-hwire metal2 $n1_y $n1_x [left $last_switch] 0.26
-hwire metal2 $n1_y [left $first_switch] $n1_x 0.26
-via1 $n1_x [param tn_i1 y]
-vwire metal2 $n1_x [param tn_i1 y] $n1_y
-foreach bit {0 1 2} line $tb_tracks {
-    set x [right tp_bit$bit]
-    hwire metal3 $line [expr {[gate trim_cap 1] - 0.22}] $x $m3_width
-    via1 $x [param tp_bit$bit y]
-    vwire metal2 $x [param tp_bit$bit y] $line
+
+# N1 from the first inverter across the switch sources
+set n1_x $output(i1)
+set n1_left [expr {[left trim_pswitch[lindex $order 0]] - 0.13}]
+hwire metal2 $n1_y $n1_left $n1_x 0.26
+via1 $n1_x [param ln_i1 y]
+vwire metal2 $n1_x [param ln_i1 y] $n1_y
+
+# TBk from the code inverters, Tk down the left edge to the nfet gates
+set link_x {0.65 1.1 1.55}
+foreach bit {0 1 2} line $tb_tracks code $code_tracks port [list $t0_track $t1_track $t2_track] {
+    set x $output(bit$bit)
+    set gates [lmap xg $unit_x($bit) {expr {$xg - 0.22}}]
+    hwire metal3 $line [tcl::mathfunc::min $x {*}$gates] [tcl::mathfunc::max $x {*}$gates] $m3_width
+    via1 $x [param lp_bit$bit y]
+    vwire metal2 $x [param lp_bit$bit y] $line
     via2 $x $line
+    set lx [lindex $link_x $bit]
+    via2 $lx $port
+    vwire metal2 $lx $port $code
+    via2 $lx $code
+    hwire metal3 $code $lx [tcl::mathfunc::max {*}$tap_xs($bit)] $m3_width
 }
 
 # capacitor plates and dummies to VSS
@@ -705,8 +854,8 @@ foreach {k first second} [list 0 0 1 [expr {$fingers - 1}] [expr {$fingers - 1}]
 
 set vdd_x 0.2
 set vss_x [expr {$width - 0.2}]
-set vdd_rails [list $vdd_top_y $band_vdd_y $sa_vdd_y $trim_vdd_y]
-set vss_rails [list $vss_mux_y $band_vss_y $logic_vss_y $cap_vss_y]
+set vdd_rails [list $vdd_top_y $band_vdd_y $sa_vdd_y $sae_vdd_y $trim_vdd_y]
+set vss_rails [list $vss_mux_y $band_vss_y $logic_vss_y $trim_vss_y $cap_vss_y]
 set bottom_y [expr {min([tcl::mathfunc::min {*}$vdd_rails], [tcl::mathfunc::min {*}$vss_rails]) - 0.35}]
 vwire metal2 $vdd_x -0.1 $bottom_y 0.3
 vwire metal2 $vss_x -0.1 $bottom_y 0.3
@@ -720,10 +869,10 @@ pin VSS metal2 $vss_x -0.2
 pin DL metal3 0.2 $dl_y
 pin DLB metal3 0.2 $dlb_y
 pin D metal3 0.2 $d_track
-pin SAE metal3 [lindex $sae_x 0] $lp_y
+pin SAE metal3 $sae_riser_x $sa_vdd_y
 pin RD metal3 0.2 $rd_track
-pin DOUT metal3 [expr {$width - 0.2}] $dout_y
-pin DONE metal2 $done_x $qb_track
+pin DOUT metal3 [expr {$width - 0.2}] $qb_y
+pin DONE metal2 $trim_done_x $trim_vss_y
 pin RBL_DET metal3 0.2 $rbl_track
 pin T0 metal3 0.2 $t0_track
 pin T1 metal3 0.2 $t1_track

@@ -6,6 +6,7 @@
 
 namespace eval draw {
     variable devices [dict create]
+    variable parent
     namespace export rect jog hwire vwire mcon via1 via2 device param stripe \
         gate gate_y edge_y left right extend gate_tap gate_bar tap pin
 }
@@ -77,28 +78,48 @@ proc draw::via2 {x y {dir v}} {
 # ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
-# Both gate contacts are drawn in li only (viagate 0), so the device
-# is symmetric about its channel centre and an unused contact breaks
-# no metal area rule. Wiring adds mcon where a gate is used.
+# Gate contacts are drawn in li only (viagate 0), and wiring adds mcon
+# where a gate is used. A device gets a gate contact at the top, the
+# bottom or both, since an unused contact only adds load to its gate.
+
+# The generator centres its cell on the bounding box, not the channel,
+# so a device with one gate contact is placed by the centre of its
+# diffusion, measured in the generated cell.
+proc draw::channel_offset {master} {
+    variable parent
+    load $master
+    select top cell
+    box {*}[box values]
+    select area ndiff,pdiff
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load $parent
+    box 0um 0um 1um 1um
+    set scale [lindex [box values] 2]
+    return [list [expr {($x1 + $x2) / 2.0 / $scale}] [expr {($y1 + $y2) / 2.0 / $scale}]]
+}
 
 # Below a length of 0.26 um the generator staggers the gate contacts
 # of a multi-finger device and widens its pitch, which the pad
 # positions here do not follow, so such devices are refused.
-proc draw::device {name type x y w l {nf 1}} {
+proc draw::device {name type x y w l {nf 1} {contacts both}} {
     variable devices
     if {$nf > 1 && $l < 0.26} {
         error "$name: a multi-finger device needs a length of at least 0.26 um"
     }
     box 0um 0um 0um 0um
     set params [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {key value} [list w $w l $l nf $nf guard 0 topc 1 botc 1 viagate 0] {
+    set topc [expr {$contacts in {both top}}]
+    set botc [expr {$contacts in {both bottom}}]
+    foreach {key value} [list w $w l $l nf $nf guard 0 topc $topc botc $botc viagate 0] {
         dict set params $key $value
     }
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
     set master [instance list celldef $name]
     select cell $name
     delete
-    box [um $x] [um $y] [um $x] [um $y]
+    lassign [channel_offset $master] dx dy
+    box [um [expr {$x - $dx}]] [um [expr {$y - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
     getcell $master child 0 0
     identify $name
     select clear
