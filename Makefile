@@ -87,7 +87,7 @@ smoke: netlist benches
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist benches test
+check: netlist benches layout test
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

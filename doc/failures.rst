@@ -79,3 +79,77 @@ about 37 mV of split at ss_cold, would have taken the weakest of 40
 samples below 100 mV. The whole macro at nominal process now splits
 280 to 302 mV at code 1 at ss_cold and 437 to 454 mV at fs_hot, and
 227 to 245 mV already at code 0 at tt.
+
+5 Replica measured the precharge edge
+-------------------------------------
+
+The first replica wordline rose straight from ICLK, before the
+precharge let go, on a replica bitline of about a third of a real
+bitline's load, and two inverters were added behind the detector to
+make up time. The replica bitline fell as soon as the precharge
+released it, so the detector fired 60 to 150 ps before the wordline
+rose, and the window from wordline to SAE was the difference of two
+gate chains. The replica wordline is now tapped from the dummy decode
+path after one inverter and driven by the same NAND3 and driver as a
+wordline, through its own header, and it rises only after the
+precharge is off. The replica bitline carries 16 cells, the bitline
+wire, a precharge and an open mux onto a copy of the data line with
+its own precharge, write driver, sense-amplifier inputs and three
+closed muxes. Nothing follows the detector but the trim delay.
+
+6 Wordline open long after SAE
+------------------------------
+
+The first circuit closed the wordline through the ICLK reset and the
+whole decode path, 0.4 to 0.8 ns after SAE, and the precharge returned
+while the row was still open. A first fix closed WLEN with an
+AND-OR-invert gate, but the wordline then fell 262 ps after SAE at tt
+and 407 ps at ss_cold in a whole-macro run at nominal process, because
+WLEN drives 16 NAND3 gates. The wordline drivers now run from a shared
+header whose gate is CLS, and each driver has a pull-down on CLS, so
+the open row falls one device after CLS and no driver fights it. CLS
+comes two NAND2 stages after DONE of group 0. The precharge returns
+only when ICLK, the replica wordline, the end of the dummy decode path
+and WEN are all low.
+
+7 Column select that never opened
+---------------------------------
+
+The AND-OR-invert gate that first closed the column select had three
+pfets in series. It took about 300 ps to raise WLENC, so in a
+whole-macro run at tt the mux opened after SAE. The bitlines split
+371 mV at SAE while the data lines split 0 mV. WLENC is now a NOR2
+of the dummy decode path and the write extension, and the select
+NAND3 gates take RSTRB, the NAND2 of DONE of group 0 and the read
+select, as their third input.
+
+8 DONE late at slow codes
+-------------------------
+
+With the trim capacitors on the input of the output inverter, the
+delay node ramped slowly at high codes, and the heavily loaded DONE
+of group 0 rose 416 ps after DONE of the other groups at ss_cold and
+code 7. CLS followed 519 ps later, and the wordline closed 842 ps
+after SAE. The trim delay now buffers its delay node through three
+inverters of rising size, so DONE has a sharp edge at every code.
+
+9 Trim step small at the weak-pfet corner
+-----------------------------------------
+
+The pfet switches of the trim capacitors lost their grip at sf_cold,
+where the step from code 0 to code 1 added only 80 mV of split at
+nominal process. The switches are now transmission gates, with an
+nfet driven by the code bit beside each pfet.
+
+10 Sense amplifier still integrating after SAE
+----------------------------------------------
+
+With the wordline rising 34 ps after SAE, so that the data lines had
+not split at all when SAE rose, both reads of a whole-macro run at tt
+still returned the right data. The StrongARM latch goes on
+integrating its inputs for tens of picoseconds after SAE, so a pass
+at DOUT did not show the split at SAE, and code 0 could never fail.
+SAE now passes four more inverters after its gate, so it rises as the mux pfets
+turn off and freeze the split on the data lines, and the wordline
+leads by the rest. The split at SAE is then the split that the latch
+resolves.
