@@ -148,7 +148,13 @@ xdl10 DL9   DL10  VDD VSS inverter
 xdl11 DL10  DL11  VDD VSS inverter
 xdl12 DL11  DL12  VDD VSS inverter
 xdl13 DL12  DL13  VDD VSS inverter
-xdl14 DL13  DMD  VDD VSS inverter
+xdl14 DL13  DL14  VDD VSS inverter
+xdl15 DL14  DL15  VDD VSS inverter
+xdl16 DL15  DL16  VDD VSS inverter
+xdl17 DL16  DL17  VDD VSS inverter
+xdl18 DL17  DL18  VDD VSS inverter
+xdl19 DL18  DL19  VDD VSS inverter
+xdl20 DL19  DMD  VDD VSS inverter
 xdm3  DMD   VDD  DM3 VDD VSS nand2
 
 xwle1 DM3   WLEN  VDD VSS inverter

@@ -11,10 +11,10 @@ xrwd  RWLB  CLS  RSUP RWL VDD VSS wl_driver
 crwl RWL VSS 8f
 
 
-* replica bitline, 2 discharging cells and 14 idle cells
+* replica bitline, 1 discharging cell and 15 idle cells
 xpre RBL RBLB PREB VDD precharge
 xrc0   RBL RBLB RWL VDD VSS replica_cell
-xrc1   RBL RBLB RWL VDD VSS replica_cell
+xrd1   RBL RBLB VSS VDD VSS bitcell
 xrd2   RBL RBLB VSS VDD VSS bitcell
 xrd3   RBL RBLB VSS VDD VSS bitcell
 xrd4   RBL RBLB VSS VDD VSS bitcell
@@ -33,6 +33,7 @@ crbl  RBL  VSS 4.8f
 crblb RBLB VSS 4.8f
 
 * the rest of the wordline load, cells with bitlines held high
+xrl1   VDD VDD RWL VDD VSS bitcell
 xrl2   VDD VDD RWL VDD VSS bitcell
 xrl3   VDD VDD RWL VDD VSS bitcell
 xrl4   VDD VDD RWL VDD VSS bitcell
@@ -59,9 +60,9 @@ xrsa  RDL  RDLB VSS RSAO VDD VSS sense_amp
 crdl  RDL  VSS 3f
 crdlb RDLB VSS 3f
 
-* detector, two inverters in parallel to drive the four trim delays
-xdeta RBL RBL_DET VDD VSS inverter
-xdetb RBL RBL_DET VDD VSS inverter
+* detector, tripping below mid-supply so the replica discharge is a
+* large share of the time from RWL to SAE
+xdet  RBL RBL_DET VDD VSS detector
 cdet  RBL_DET VSS 8f
 
 .ends replica_column

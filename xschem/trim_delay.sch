@@ -16,7 +16,7 @@ C {devices/iopin.sym} -160 -110 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -160 -80 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MI1P
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -36,7 +36,7 @@ N 220 -200 320 -200 {lab=VDD}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l3 lab=VDD}
 N 220 -170 220 -140 {lab=N1}
 C {devices/lab_pin.sym} 220 -140 0 1 {name=l4 lab=N1}
-T {0.84/0.15: first stage, equal edges} 140 -125 0 0 0.2 0.2 {}
+T {1.68/0.15: first stage, fast code-0 edge into the switch junctions} 140 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -200 0 0 {name=MI2P
 L=0.15
 W=0.84
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 1900 -140 0 1 {name=l20 lab=TB2}
 T {0.42/0.15: static code inverter, minimum size} 1820 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MI1N
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,7 +151,7 @@ N 220 40 320 40 {lab=VSS}
 C {devices/lab_pin.sym} 320 40 0 1 {name=l23 lab=VSS}
 N 220 70 220 100 {lab=VSS}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l24 lab=VSS}
-T {0.42/0.15: first stage, minimum pull-down} 140 115 0 0 0.2 0.2 {}
+T {0.84/0.15: first stage pull-down, sets the step with the unit cap} 140 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MI2N
 L=0.15
 W=0.42
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 2740 340 0 1 {name=l68 lab=N1}
 T {1.0/0.15: low-resistance switch to the gate cap} 2660 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MC0_0
 L=1.0
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -427,10 +427,10 @@ N 220 520 320 520 {lab=VSS}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l71 lab=VSS}
 N 220 550 220 580 {lab=VSS}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l72 lab=VSS}
-T {2.0/1.0: unit gate cap, one step over 100 mV of split at every corner} 140 595 0 0 0.2 0.2 {}
+T {6.0/1.0: unit gate cap, one step over 100 mV of split at every corner} 140 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 520 0 0 {name=MC1_0
 L=1.0
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -450,10 +450,10 @@ N 640 520 740 520 {lab=VSS}
 C {devices/lab_pin.sym} 740 520 0 1 {name=l75 lab=VSS}
 N 640 550 640 580 {lab=VSS}
 C {devices/lab_pin.sym} 640 580 0 1 {name=l76 lab=VSS}
-T {2.0/1.0: unit gate cap, bit 1 has 2} 560 595 0 0 0.2 0.2 {}
+T {6.0/1.0: unit gate cap, bit 1 has 2} 560 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MC1_1
 L=1.0
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -473,10 +473,10 @@ N 1060 520 1160 520 {lab=VSS}
 C {devices/lab_pin.sym} 1160 520 0 1 {name=l79 lab=VSS}
 N 1060 550 1060 580 {lab=VSS}
 C {devices/lab_pin.sym} 1060 580 0 1 {name=l80 lab=VSS}
-T {2.0/1.0: unit gate cap, bit 1 has 2} 980 595 0 0 0.2 0.2 {}
+T {6.0/1.0: unit gate cap, bit 1 has 2} 980 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=MC2_0
 L=1.0
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -496,10 +496,10 @@ N 1480 520 1580 520 {lab=VSS}
 C {devices/lab_pin.sym} 1580 520 0 1 {name=l83 lab=VSS}
 N 1480 550 1480 580 {lab=VSS}
 C {devices/lab_pin.sym} 1480 580 0 1 {name=l84 lab=VSS}
-T {2.0/1.0: unit gate cap, bit 2 has 4} 1400 595 0 0 0.2 0.2 {}
+T {6.0/1.0: unit gate cap, bit 2 has 4} 1400 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 520 0 0 {name=MC2_1
 L=1.0
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,10 +519,10 @@ N 1900 520 2000 520 {lab=VSS}
 C {devices/lab_pin.sym} 2000 520 0 1 {name=l87 lab=VSS}
 N 1900 550 1900 580 {lab=VSS}
 C {devices/lab_pin.sym} 1900 580 0 1 {name=l88 lab=VSS}
-T {2.0/1.0: unit gate cap, bit 2 has 4} 1820 595 0 0 0.2 0.2 {}
+T {6.0/1.0: unit gate cap, bit 2 has 4} 1820 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 520 0 0 {name=MC2_2
 L=1.0
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -542,10 +542,10 @@ N 2320 520 2420 520 {lab=VSS}
 C {devices/lab_pin.sym} 2420 520 0 1 {name=l91 lab=VSS}
 N 2320 550 2320 580 {lab=VSS}
 C {devices/lab_pin.sym} 2320 580 0 1 {name=l92 lab=VSS}
-T {2.0/1.0: unit gate cap, bit 2 has 4} 2240 595 0 0 0.2 0.2 {}
+T {6.0/1.0: unit gate cap, bit 2 has 4} 2240 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 520 0 0 {name=MC2_3
 L=1.0
-W=2.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -565,7 +565,7 @@ N 2740 520 2840 520 {lab=VSS}
 C {devices/lab_pin.sym} 2840 520 0 1 {name=l95 lab=VSS}
 N 2740 550 2740 580 {lab=VSS}
 C {devices/lab_pin.sym} 2740 580 0 1 {name=l96 lab=VSS}
-T {2.0/1.0: unit gate cap, bit 2 has 4} 2660 595 0 0 0.2 0.2 {}
+T {6.0/1.0: unit gate cap, bit 2 has 4} 2660 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 760 0 0 {name=MT0_0
 L=0.15
 W=1.0
