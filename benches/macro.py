@@ -9,147 +9,167 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from draintimer import deck, measure, runner, search
+from draintimer import deck, measure, netlist, runner, search
 from draintimer.errors import MeasurementError
-from draintimer.stimulus import DATA_BITS, WORDS, Cycle, Stimulus, cell_of, checkerboard
+from draintimer.runner import ALL_ONES, FAR, NEAR
+from draintimer.stimulus import COLUMNS, DATA_BITS, MUX, ROWS, Cycle, Stimulus, cell_of, checkerboard
 
-PERIOD       = 10e-9
-SETUP        = 0.5e-9
-HOLD         = 0.1e-9
-FAR          = WORDS - 1
-NEAR         = 0
-ALL_ONES     = 2 ** DATA_BITS - 1
-OUTPUTS      = [f"v(dout{bit})" for bit in range(DATA_BITS)]
-SUPPLY       = "i(vsupply)"
-TRTOL        = 0.5
-
-# One device whose mismatch draw every run of a sample prints, so the
-# search and the measurement are shown to see the same die.
-PROBE = "@m.xdt.xarr.xc15_15.xmpdl.msky130_fd_pr__nfet_01v8[delvto]"
-
-
-def far_cell():
-    row, column = cell_of(FAR, DATA_BITS - 1)
-    return f"xdt.xarr.xc{row}_{column}", f"v(xdt.wl{row})"
+PERIOD = 10e-9
+SETUP  = 0.5e-9
+HOLD   = 0.1e-9
+MARGIN = 0.2e-9
+SUPPLY = "i(vsupply)"
+TRIP   = "trip"
 
 
 # ------------------------------------------------------------------
-# Deck
+# Whole macro
 # ------------------------------------------------------------------
 
-def macro_deck(title, header, netlist, stimulus, vectors, table, accurate=False):
-    probes = " ".join(vectors)
-    lines = [title, "", f".include {header}", f".include {netlist}"]
-    lines += deck.levels(runner.ROOT / "spice") + [""] + deck.fixture()
-    lines += ["", "* input sources"] + stimulus.sources(high="{vdd}")
+class MacroDie(runner.Die):
+    prefix = "xdt."
 
-    # At the default truncation error a split in the first 100 ps after
-    # the wordline read 40 mV high, so timing runs take the tighter one.
-    # Runs that only read DOUT keep the default, which is faster.
-    if accurate:
-        lines += ["", f".option trtol={TRTOL}"]
-    lines += ["", ".control", f"save {probes}",
-              f"tran 100p {stimulus.stop_time():.6e}",
-              f"let delvto_probe = {PROBE}",
-              "print delvto_probe",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {table} {probes}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    def make_scope(self):
+        top = netlist.subcircuit(self.cells, "draintimer")
+        if [port.upper() for port in top.ports] != [pin.upper() for pin in deck.MACRO_PINS]:
+            raise MeasurementError(
+                f"draintimer ports {top.ports} differ from the bench's {deck.MACRO_PINS}")
+        return netlist.Scope(self.cells, [netlist.Instance("xdt", deck.macro_nodes(), "draintimer")])
 
+    def circuit(self, at_trim):
+        return deck.fixture()
 
-class Die:
-    def __init__(self, conditions):
-        self.conditions = conditions
-        self.folder = conditions.folder
-        self.search_header = self.folder / "search_header.spice"
-        self.search_header.write_text(
-            runner.header_at(conditions.header.read_text(), runner.TRIM_VDD, runner.TRIM_TEMP))
-        self.draws = {}
+    def stimulus(self, cycles, code, vdd, initial, period):
+        return Stimulus(cycles, period or PERIOD, vdd, trim=code, window=(SETUP, HOLD),
+                        initial=initial)
 
-    def simulate(self, name, cycles, code, vectors, at_trim=False, period=PERIOD,
-                 accurate=False):
-        vdd = runner.TRIM_VDD if at_trim else self.conditions.vdd
-        header = self.search_header if at_trim else self.conditions.header
-        stimulus = Stimulus(cycles, period, vdd, trim=code, window=(SETUP, HOLD))
-        table = f"{name}.txt"
-        text = macro_deck(f"draintimer {name}", header, self.conditions.netlist, stimulus,
-                          vectors, table, accurate)
-        log, wave = runner.run_wave(text, self.folder, name, table)
-        self.draws[name] = runner.printed(log, "delvto_probe")
-        return stimulus, wave, vdd
+    def sample_time(self, stimulus, index):
+        return stimulus.edges()[index] + stimulus.period - MARGIN
 
-    def check_draws(self):
-        # the same mismatch draw in every run of this sample
-        values = sorted(set(self.draws.values()))
-        for name, value in self.draws.items():
-            print(f"delvto_{name}_mv = {1000 * value:.6f}")
-        if len(values) != 1:
-            raise MeasurementError(f"runs of one sample saw different draws: {self.draws}")
+    def cell_path(self, row, column):
+        return f"xarr.xc{row}_{column}"
 
-    # ------------------------------------------------------------------
-    # Trim search
-    # ------------------------------------------------------------------
+    def wordline(self, address):
+        return self.vector(f"wl{address // MUX}")
 
-    def errors(self, stimulus, wave, vdd):
-        total = 0
-        for index, at, word in stimulus.read_samples():
-            bits = measure.sample_bits(wave, OUTPUTS, at, vdd)
-            total += measure.count_errors(word, bits)
-        return total
+    def select(self, address):
+        return self.vector(f"sel{address % MUX}")
 
-    def trim(self):
-        cycles = [Cycle(True, FAR, ALL_ONES), Cycle(True, NEAR, 0),
-                  Cycle(False, FAR), Cycle(False, NEAR),
-                  Cycle(True, FAR, 0), Cycle(True, NEAR, ALL_ONES),
-                  Cycle(False, FAR), Cycle(False, NEAR)]
-
-        def passes(code):
-            stimulus, wave, vdd = self.simulate(f"search_code{code}", cycles, code, OUTPUTS,
-                                                at_trim=True)
-            return self.errors(stimulus, wave, vdd) == 0
-
-        first = search.first_passing_code(passes)
-        code = search.stored_code(first)
-        print(f"first_code = {first}")
-        print(f"trim_code = {code}")
-        return code
+    def senses(self):
+        return [self.vector(f"xg{bit}.sae") for bit in range(DATA_BITS)]
 
 
 # ------------------------------------------------------------------
-# Benches
+# Access
 # ------------------------------------------------------------------
+# The stored code's run also carries a copy of the replica detector
+# with its input tied to its output, whose level is the detector's
+# switching threshold at this supply and temperature.
+
+ACCESS_CYCLES = [Cycle(True, FAR, ALL_ONES), Cycle(True, NEAR, 0),
+                 Cycle(False, NEAR), Cycle(False, FAR),
+                 Cycle(True, FAR, 0), Cycle(False, FAR),
+                 Cycle(True, FAR, ALL_ONES)]
+READS  = [2, 3, 5]
+WRITES = [4, 6]
+
+DATASHEET_EDGES = [("iclk_rise", "iclk", "rise"), ("preb_rise", "preb", "rise"),
+                   ("rwl_rise", "xrep.rwl", "rise"), ("wl_rise", "wl", "rise"),
+                   ("sae_rise", "xg0.sae", "rise"), ("wl_fall", "wl", "fall"),
+                   ("sel_fall", "sel", "fall"), ("preb_fall", "preb", "fall"),
+                   ("sae_fall", "xg0.sae", "fall")]
+
+
+def access_figures(die, run):
+    wave, vdd, edges = run.wave, run.vdd, run.stimulus.edges()
+    rwl, rbl, trip = die.vector("xrep.rwl"), die.vector("xrep.rbl"), f"v({TRIP})"
+    dl, dlb = die.vector("xg0.dl"), die.vector("xg0.dlb")
+    figures = {}
+
+    # Replica share of the window from RWL to SAE, far reads
+    shares = []
+    for index in READS:
+        if ACCESS_CYCLES[index].address != FAR:
+            continue
+        window, replica = measure.replica_timing(wave, rwl, rbl, trip, die.senses(),
+                                                 edges[index], vdd)
+        shares.append((replica / window, window, replica, index))
+    share, window, replica, far_read = min(shares)
+    figures.update(rwl_to_sae_ns=1e9 * window, replica_ns=1e9 * replica, replica_share=share)
+    figures["trip_v"] = measure.value_at(wave.time, wave[trip], edges[far_read])
+
+    # Wordline closing, precharge return and data-line peak
+    closes, gaps, peaks = [], [], []
+    for index, cycle in enumerate(ACCESS_CYCLES):
+        closing = [die.wordline(cycle.address), die.select(cycle.address)]
+        if cycle.write:
+            closing.append(die.vector("wen"))
+        gaps.append(measure.precharge_gap(wave, die.vector("preb"), closing, edges[index], vdd))
+        if not cycle.write:
+            closes.append(measure.wordline_close(wave, die.wordline(cycle.address),
+                                                 die.senses(), edges[index], vdd))
+            peaks.append(measure.peak_after_sense(wave, [dl, dlb], die.vector("xg0.sae"),
+                                                  edges[index], edges[index + 1], vdd))
+    figures["wl_close_ns"] = 1e9 * measure.worst(closes, smallest=False)
+    figures["precharge_gap_ns"] = 1e9 * measure.worst(gaps)
+    figures["r8_dl_peak_v"] = measure.worst(peaks, smallest=False)
+
+    # Edge times of the far read, from CLK crossing vdd/2
+    start = edges[far_read]
+    half = vdd / 2
+    names = {"wl": die.wordline(FAR), "sel": die.select(FAR)}
+    for label, path, direction in DATASHEET_EDGES:
+        vector = names.get(path) or die.vector(path)
+        if direction == "fall":
+            at = measure.pulse_fall(wave, vector, start, vdd)
+        else:
+            at = measure.edge_time(wave, vector, "rise", start, half)
+        figures[f"edge_{label}_ns"] = 1e9 * (at - start)
+    detect = measure.first_crossing(wave.time, wave[rbl] - wave[trip], 0.0, "fall", after=start)
+    figures["edge_rbl_trip_ns"] = 1e9 * (detect - start)
+    return figures
+
 
 def access(die):
     code = die.trim()
-    cell, wordline = far_cell()
-    q, qb = f"v({cell}.q)", f"v({cell}.qb)"
-    vectors = ["v(clk)"] + OUTPUTS + [wordline, q, qb]
-    cycles = [Cycle(True, FAR, ALL_ONES), Cycle(True, NEAR, 0),
-              Cycle(False, NEAR), Cycle(False, FAR),
-              Cycle(True, FAR, 0), Cycle(False, FAR),
-              Cycle(True, FAR, ALL_ONES)]
-    reads = [3, 5]
-    writes = [4, 6]
+    row, column = cell_of(FAR, DATA_BITS - 1)
+    q, qb = die.cell_vectors(row, column)
+    wordline = die.wordline(FAR)
+    vectors = [wordline, die.wordline(NEAR), q, qb, die.vector("preb"), die.vector("wen"),
+               die.vector("xrep.rwl"), die.vector("xrep.rbl"), f"v({TRIP})",
+               die.vector("xg0.dl"), die.vector("xg0.dlb")]
+    vectors += [die.vector(f"sel{offset}") for offset in range(MUX)] + die.senses()
+    gate, copy = netlist.trip_copy(die.cells, runner.directions, "xtrip", TRIP,
+                                   {"VDD": "vdd", "VSS": "0"})
+    extra = ["", f"* copy of the replica detector {gate.name}, input tied to output",
+             copy.line()]
 
     figures = {}
     for name, used in (("access", code), ("access_code7", search.TOP_CODE)):
-        stimulus, wave, vdd = die.simulate(name, cycles, used, vectors, accurate=True)
-        if die.errors(stimulus, wave, vdd):
-            raise MeasurementError(f"{name} run at code {used} read wrong data")
-        edges = stimulus.edges()
-        times = [measure.access_time(wave, "v(clk)", OUTPUTS, edges[index], vdd)
-                 for index in reads]
-        figures[name] = measure.worst(times, smallest=False)
+        run = die.simulate(name, ACCESS_CYCLES, used, vectors, extra=extra)
+        if die.errors(run):
+            raise MeasurementError(f"{name} run at code {used} read or held wrong data")
+        edges = run.stimulus.edges()
+        times = [measure.access_time(run.wave, "v(clk)", die.outputs(), edges[index], run.vdd)
+                 for index in READS if ACCESS_CYCLES[index].address == FAR]
+        figures[f"{name}_ns"] = 1e9 * measure.worst(times, smallest=False)
         if name == "access":
-            flips = [measure.flip_time(wave, wordline, q, qb, vdd, edges[index])
-                     for index in writes]
-            figures["flip"] = measure.worst(flips, smallest=False)
+            flips = [measure.flip_time(run.wave, wordline, q, qb, run.vdd, edges[index])
+                     for index in WRITES]
+            figures["flip_ns"] = 1e9 * measure.worst(flips, smallest=False)
+            figures.update(access_figures(die, run))
 
     die.check_draws()
-    print(f"access_ns = {1e9 * figures['access']:.6f}")
-    print(f"flip_ns = {1e9 * figures['flip']:.6f}")
-    print(f"access_code7_ns = {1e9 * figures['access_code7']:.6f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
 
+
+# ------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------
+# Checkerboard in, the read-then-write case on word 0 and word 4 of the
+# same column, then every word out. Every cell is checked after each
+# access and once more at the end.
 
 def pattern(die):
     params = die.conditions.params
@@ -162,17 +182,35 @@ def pattern(die):
         raise MeasurementError(f"inverse is {inverse}, not 0 or 1")
     code = die.trim()
 
-    # Checkerboard in, the read-then-write case on word 0 and word 4 of
-    # the same column, then every word out.
     board = dict(checkerboard(bool(inverse)))
     cycles = [Cycle(True, address, word) for address, word in board.items()]
     cycles += [Cycle(False, NEAR), Cycle(True, NEAR + 4, ALL_ONES ^ board[NEAR])]
     cycles += [Cycle(False, address) for address in board]
-    stimulus, wave, vdd = die.simulate("pattern", cycles, code, OUTPUTS, period=1 / frequency)
-    errors = die.errors(stimulus, wave, vdd)
-    die.check_draws()
-    print(f"errors = {errors}")
+    period = 1 / frequency
+    stimulus = die.stimulus(cycles, code, 1.0, {}, period)
+    end = die.sample_time(stimulus, len(cycles) - 1)
+    every = [(f"end_{row}_{column}_{side}", die.cell_vectors(row, column)[place], end)
+             for row in range(ROWS) for column in range(COLUMNS)
+             for place, side in enumerate(("q", "qb"))]
 
+    run = die.simulate("pattern", cycles, code, samples=every, period=period)
+    errors = die.errors(run)
+    memory = run.stimulus.memory()
+    held = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            bit = (memory[row * MUX + column % MUX] >> (column // MUX)) & 1
+            held.append((run.value(f"end_{row}_{column}_q"), run.value(f"end_{row}_{column}_qb"),
+                         bit))
+    end_errors = measure.cell_errors(held, run.vdd)
+    die.check_draws()
+    print(f"end_cell_errors = {end_errors}")
+    print(f"errors = {errors + end_errors}")
+
+
+# ------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------
 
 def power(die):
     code = die.trim()
@@ -184,11 +222,13 @@ def power(die):
         data = 0x5 if index % 8 < 4 else 0xA
         cycles += [Cycle(True, address, data), Cycle(False, address)]
     settle = 4
-    stimulus, wave, vdd = die.simulate("power", cycles, code, OUTPUTS + [SUPPLY])
-    edges = stimulus.edges()
+    run = die.simulate("power", cycles, code, [SUPPLY])
+    if die.errors(run):
+        raise MeasurementError(f"power run at code {code} read or held wrong data")
+    edges = run.stimulus.edges()
     start = edges[settle] - PERIOD / 2
     stop = edges[-1] - PERIOD / 2
-    current = measure.average_current(wave.time, wave[SUPPLY], start, stop)
+    current = measure.average_current(run.wave.time, run.wave[SUPPLY], start, stop)
     die.check_draws()
     print(f"idd_ma = {-1e3 * current:.6f}")
 
@@ -197,14 +237,16 @@ BENCHES = {"access": access, "pattern": pattern, "power": power}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="whole-macro command benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args()
     try:
-        BENCHES[arguments.bench](Die(runner.conditions()))
+        BENCHES[arguments.bench](MacroDie(runner.conditions()))
     except MeasurementError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
+    finally:
+        runner.report_cpu()
     return 0
 
 

@@ -74,8 +74,12 @@ def loads():
     return lines
 
 
+def macro_nodes():
+    return [pin.lower() for pin in MACRO_PINS[:-2]] + ["vdd", "0"]
+
+
 def macro(instance="xdt"):
-    nodes = [pin.lower() for pin in MACRO_PINS[:-2]] + ["vdd", "0"]
+    nodes = macro_nodes()
     return ["", "* macro", f"{instance} " + " ".join(nodes[:16]),
             "+ " + " ".join(nodes[16:]) + " draintimer"]
 

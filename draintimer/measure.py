@@ -218,3 +218,135 @@ def worst(values, smallest=True):
     if not np.all(np.isfinite(values)):
         raise MeasurementError("a value is not finite")
     return float(values.min() if smallest else values.max())
+
+
+# ------------------------------------------------------------------
+# Access checks
+# ------------------------------------------------------------------
+
+def wrong_accesses(time, iclk, edges, enabled, vdd):
+    # Cycles whose ICLK did not rise between their edge and the next one,
+    # or rose in a cycle with EN low
+    vdd = _supply(vdd)
+    edges = [_number(edge, "edge") for edge in edges]
+    enabled = list(enabled)
+    if not edges or len(enabled) != len(edges):
+        raise MeasurementError(f"{len(edges)} edges for {len(enabled)} enables")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasurementError("clock edges are not in increasing order")
+    time, iclk = _trace(time, iclk)
+    _inside(time, edges[-1], "last edge")
+
+    rises = crossings(time, iclk, vdd / 2, "rise")
+    wrong = []
+    for index, (start, wanted) in enumerate(zip(edges, enabled)):
+        stop = edges[index + 1] if index + 1 < len(edges) else math.inf
+        rose = bool(np.any((rises >= start) & (rises < stop)))
+        if rose != bool(wanted):
+            wrong.append(index)
+    return wrong
+
+
+def cell_bit(q, qb, vdd):
+    vdd = _supply(vdd)
+    q = _number(q, "q")
+    qb = _number(qb, "qb")
+    if q > HIGH_FRACTION * vdd and qb < LOW_FRACTION * vdd:
+        return 1
+    if qb > HIGH_FRACTION * vdd and q < LOW_FRACTION * vdd:
+        return 0
+    return None
+
+
+def cell_errors(cells, vdd):
+    # cells holds (q, qb, expected bit); a cell between the rails counts
+    cells = list(cells)
+    if not cells:
+        raise MeasurementError("no cells to check")
+    errors = 0
+    for q, qb, expected in cells:
+        if expected not in (0, 1):
+            raise MeasurementError(f"expected bit {expected!r} is not 0 or 1")
+        if cell_bit(q, qb, vdd) != expected:
+            errors += 1
+    return errors
+
+
+# ------------------------------------------------------------------
+# Edges of one access
+# ------------------------------------------------------------------
+# Every edge is searched from the clock edge that starts the access, so
+# an edge that comes too early still gives a time, and a negative
+# difference shows the order was wrong.
+
+def edge_time(wave, name, direction, start, level):
+    return first_crossing(wave.time, wave[name], level, direction, after=start)
+
+
+def pulse_fall(wave, name, start, vdd):
+    # falling edge of the first pulse after start
+    half = _supply(vdd) / 2
+    rise = first_crossing(wave.time, wave[name], half, "rise", after=start)
+    return first_crossing(wave.time, wave[name], half, "fall", after=rise)
+
+
+def replica_timing(wave, rwl, rbl, trip, senses, start, vdd):
+    # (RWL to the first SAE, RWL to RBL through the detector's trip level)
+    half = _supply(vdd) / 2
+    senses = list(senses)
+    if not senses:
+        raise MeasurementError("no sense enables to time")
+    rwl_rise = edge_time(wave, rwl, "rise", start, half)
+    detect = first_crossing(wave.time, wave[rbl] - wave[trip], 0.0, "fall", after=start)
+    sense = min(edge_time(wave, name, "rise", start, half) for name in senses)
+    return sense - rwl_rise, detect - rwl_rise
+
+
+def wordline_close(wave, wordline, senses, start, vdd):
+    # first SAE rising to the selected wordline falling
+    half = _supply(vdd) / 2
+    senses = list(senses)
+    if not senses:
+        raise MeasurementError("no sense enables to time")
+    sense = min(edge_time(wave, name, "rise", start, half) for name in senses)
+    return pulse_fall(wave, wordline, start, vdd) - sense
+
+
+def precharge_gap(wave, precharge_bar, closing, start, vdd):
+    # Smallest time from a closing signal falling to PREB falling, which
+    # turns the precharge back on; negative if the precharge came first
+    closing = list(closing)
+    if not closing:
+        raise MeasurementError("no closing signals to time")
+    precharge_on = pulse_fall(wave, precharge_bar, start, vdd)
+    return min(precharge_on - pulse_fall(wave, name, start, vdd) for name in closing)
+
+
+def peak_after_sense(wave, lines, sense, start, stop, vdd):
+    # highest level of the data lines from SAE falling to stop
+    lines = list(lines)
+    if not lines:
+        raise MeasurementError("no data lines to watch")
+    stop = _number(stop, "stop")
+    _inside(wave.time, stop, "stop")
+    begin = pulse_fall(wave, sense, start, vdd)
+    if stop <= begin:
+        raise MeasurementError(f"SAE falls at {begin:.6e} s, after the window ends at {stop:.6e} s")
+
+    inside = (wave.time > begin) & (wave.time < stop)
+    peaks = []
+    for name in lines:
+        ends = [value_at(wave.time, wave[name], at) for at in (begin, stop)]
+        peaks.append(max(ends + list(wave[name][inside])))
+    return float(max(peaks))
+
+
+def write_pulse_ratio(wave, wordline, q, qb, start, vdd):
+    # wordline open time over the time from its rise to the cell flipping
+    half = _supply(vdd) / 2
+    opens = edge_time(wave, wordline, "rise", start, half)
+    closes = first_crossing(wave.time, wave[wordline], half, "fall", after=opens)
+    flip = flip_time(wave, wordline, q, qb, vdd, after=start)
+    if flip <= 0:
+        raise MeasurementError(f"flip time {flip:.3e} s is not positive")
+    return (closes - opens) / flip

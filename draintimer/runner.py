@@ -1,21 +1,33 @@
 # ------------------------------------------------------------------
-# runner.py    ngspice runs of the command benches under signoff
+# runner.py    ngspice runs and trim search of the command benches
 # ------------------------------------------------------------------
 
 import math
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from draintimer import waveform
+from draintimer import deck, measure, netlist, search, waveform
 from draintimer.errors import MeasurementError
+from draintimer.stimulus import COLUMNS, DATA_BITS, MUX, ROWS, WORDS, Cycle, Stimulus, cell_of
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
+SPICE   = ROOT / "spice"
+SYMBOLS = ROOT / "xschem"
 
 TRIM_VDD  = 1.80
 TRIM_TEMP = 27.0
+TRTOL     = 0.5
+TSTEP     = "100p"
+FAR       = WORDS - 1
+NEAR      = 0
+ALL_ONES  = 2 ** DATA_BITS - 1
+TAIL      = 0.1e-9
+DC_ITERATIONS = 500
+SAVE_LINE = 8
 
 TEMP_LINE  = re.compile(r"^\.temp[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE   = re.compile(r"^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
@@ -24,6 +36,7 @@ PRINTED    = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
+OP_FAILURE = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
 
 
 class SimulationError(MeasurementError):
@@ -114,24 +127,324 @@ def printed(text, name):
 # ------------------------------------------------------------------
 # One ngspice run
 # ------------------------------------------------------------------
+# An operating point that needed failed gmin or source stepping can
+# leave a latch between the rails, as the EN flip-flop once was at
+# 0.72 V, so such a run gives no figure.
 
-def run(deck, folder, name):
+def check_log(log, name, status=0):
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status}"
+        raise SimulationError(f"ngspice run {name} failed: {detail}")
+    failure = OP_FAILURE.search(log)
+    if failure:
+        raise SimulationError(f"ngspice run {name}: operating point with '{failure.group(0)}'")
+
+
+def run(deck_text, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(deck_text)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise SimulationError(f"ngspice run {name} failed: {detail}")
+    check_log(log, name, result.returncode)
     return log
 
 
-def run_wave(deck, folder, name, table):
-    log = run(deck, folder, name)
+def run_wave(deck_text, folder, name, table):
+    log = run(deck_text, folder, name)
     return log, waveform.load(Path(folder) / table)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------
+# Control section
+# ------------------------------------------------------------------
+# Every run prints one device's mismatch draw (probe), and samples
+# (name, vector, time) are taken by meas, so the vectors behind them
+# are kept in memory but never written to the table.
+
+def control(vectors, stop, table, probe, samples=(), tstep=TSTEP):
+    vectors = list(dict.fromkeys(vectors))
+    kept = list(dict.fromkeys(vectors + [vector for name, vector, at in samples]))
+    lines = [".control"]
+    for first in range(0, len(kept), SAVE_LINE):
+        lines.append("save " + " ".join(kept[first:first + SAVE_LINE]))
+    lines += [f"tran {tstep} {stop:.6e}",
+              f"let delvto_probe = {probe}",
+              "print delvto_probe"]
+    lines += [f"meas tran {name} find {vector} at={at:.6e}" for name, vector, at in samples]
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              f"wrdata {table} " + " ".join(vectors), ".endc"]
+    return lines
+
+
+def initial_conditions(levels, vdd):
+    # levels maps a node to its start level as a fraction of vdd
+    pairs = [f"v({node})={level * vdd:g}" for node, level in levels.items()]
+    return [".ic " + " ".join(pairs[first:first + 4]) for first in range(0, len(pairs), 4)]
+
+
+# ------------------------------------------------------------------
+# Design read from the netlists
+# ------------------------------------------------------------------
+
+def design(leaf_netlist):
+    texts = [(SPICE / f"{level}.sp").read_text() for level in deck.LEVELS]
+    texts.append(Path(leaf_netlist).read_text())
+    return netlist.library(*texts)
+
+
+def directions(cell):
+    path = SYMBOLS / f"{cell}.sym"
+    if not path.exists():
+        raise MeasurementError(f"no symbol {path} for the pins of {cell}")
+    return netlist.pin_directions(path.read_text())
+
+
+# ------------------------------------------------------------------
+# One die
+# ------------------------------------------------------------------
+# A bench owns one Die for its corner and sample. Every run starts from
+# the cleared state: ICLK and every flip-flop low, each sense
+# amplifier's output latch set, every cell holding a known bit. The
+# search runs at the corner's process and the sample's mismatch, but
+# at 1.80 V and 27 C.
+
+FLIP_FLOP   = {"s1": 1}
+IDLE_CELL   = {"q": 0, "qb": 1}
+LATCH_NODES = ("q", "qb")
+
+
+@dataclass
+class Run:
+    name: str
+    code: int
+    vdd: float
+    stimulus: Stimulus
+    wave: waveform.Waveform
+    log: str
+
+    def value(self, name):
+        return printed(self.log, name)
+
+
+def search_background():
+    # Each searched cell starts opposite to its first write, and the other
+    # cells of its column opposite to its first read.
+    far_offset, near_offset = FAR % MUX, NEAR % MUX
+    return {address: ALL_ONES if address % MUX == near_offset else 0
+            for address in range(WORDS) if address % MUX in (far_offset, near_offset)}
+
+
+SEARCH_CYCLES = [Cycle(True, FAR, ALL_ONES), Cycle(True, NEAR, 0),
+                 Cycle(False, FAR), Cycle(False, NEAR),
+                 Cycle(True, FAR, 0), Cycle(True, NEAR, ALL_ONES),
+                 Cycle(False, FAR), Cycle(False, NEAR)]
+
+
+class Die:
+    bits   = tuple(range(DATA_BITS))
+    prefix = ""
+
+    def __init__(self, conditions):
+        self.conditions = conditions
+        self.folder = conditions.folder
+        self.search_header = self.folder / "search_header.spice"
+        self.search_header.write_text(
+            header_at(conditions.header.read_text(), TRIM_VDD, TRIM_TEMP))
+        self.cells = design(conditions.netlist)
+        self.scope = self.make_scope()
+        self.draws = {}
+
+    # Hooks of each bench
+    def make_scope(self):
+        raise NotImplementedError
+
+    def circuit(self, at_trim):
+        raise NotImplementedError
+
+    def stimulus(self, cycles, code, vdd, initial, period):
+        raise NotImplementedError
+
+    def sample_time(self, stimulus, index):
+        raise NotImplementedError
+
+    def cell_path(self, row, column):
+        raise NotImplementedError
+
+    def present(self, row, column):
+        return True
+
+    # ------------------------------------------------------------------
+    # Names
+    # ------------------------------------------------------------------
+
+    def node(self, path):
+        return self.scope.node(self.prefix + path)
+
+    def vector(self, path):
+        return f"v({self.node(path)})"
+
+    def outputs(self):
+        return [self.vector(f"dout{bit}") for bit in self.bits]
+
+    def cell_vectors(self, row, column):
+        path = self.cell_path(row, column)
+        return self.vector(f"{path}.q"), self.vector(f"{path}.qb")
+
+    def probe(self):
+        row, column = cell_of(FAR, DATA_BITS - 1)
+        path = self.prefix + self.cell_path(row, column)
+        return f"@m.{path}.xmpdl.msky130_fd_pr__nfet_01v8[delvto]"
+
+    # ------------------------------------------------------------------
+    # Start state
+    # ------------------------------------------------------------------
+
+    def start_levels(self, memory, latch):
+        levels = {}
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                if self.present(row, column):
+                    address = row * MUX + column % MUX
+                    bit = (memory.get(address, 0) >> (column // MUX)) & 1
+                    path = self.cell_path(row, column)
+                    levels[self.node(f"{path}.q")] = bit
+                    levels[self.node(f"{path}.qb")] = 1 - bit
+
+        for path, cell in self.scope.leaves(["dff", "sense_amp", "bitcell"]):
+            if cell == "dff":
+                states = FLIP_FLOP
+            elif cell == "sense_amp":
+                bit = group_bit(path[len(self.prefix):], latch)
+                states = {"q": bit, "qb": 1 - bit}
+            elif f"{path}.q" in levels:
+                continue
+            else:
+                states = IDLE_CELL
+            inside = netlist.nets_inside(netlist.subcircuit(self.cells, cell))
+            for name, level in states.items():
+                if name not in inside:
+                    raise MeasurementError(f"{cell} has no node {name} to start from")
+                levels[f"{path}.{name}"] = level
+        return levels
+
+    # ------------------------------------------------------------------
+    # Runs
+    # ------------------------------------------------------------------
+
+    def supply(self, at_trim):
+        return TRIM_VDD if at_trim else self.conditions.vdd
+
+    def samples(self, stimulus):
+        found = []
+        for index, address, word in stimulus.accesses():
+            at = self.sample_time(stimulus, index)
+            for bit in self.bits:
+                row, column = cell_of(address, bit)
+                q, qb = self.cell_vectors(row, column)
+                found += [(f"c{index}b{bit}q", q, at), (f"c{index}b{bit}qb", qb, at)]
+        return found
+
+    def stop_time(self, stimulus):
+        return self.sample_time(stimulus, len(stimulus.cycles) - 1) + TAIL
+
+    def simulate(self, name, cycles, code, vectors=(), at_trim=False, initial=None, latch=0,
+                 extra=(), samples=(), period=None):
+        vdd = self.supply(at_trim)
+        header = self.search_header if at_trim else self.conditions.header
+        stimulus = self.stimulus(cycles, code, vdd, initial or {}, period)
+        table = f"{name}.txt"
+        vectors = ["v(clk)", self.vector("iclk")] + self.outputs() + list(vectors)
+        lines = [f"draintimer {name}", "", f".include {header}",
+                 f".include {self.conditions.netlist}"]
+        lines += deck.levels(SPICE) + [""] + self.circuit(at_trim) + list(extra)
+        lines += ["", "* input sources"] + stimulus.sources(high="{vdd}")
+        lines += ["", "* cleared start state"]
+        lines += initial_conditions(self.start_levels(stimulus.initial, latch), vdd)
+        # From the cleared state the plain Newton solve took about 430
+        # iterations at tt, past the default 100, and the dynamic gmin
+        # stepping that followed it failed.
+        lines += ["", f".option trtol={TRTOL} itl1={DC_ITERATIONS}", ""]
+        lines += control(vectors, self.stop_time(stimulus), table, self.probe(),
+                         self.samples(stimulus) + list(samples))
+        lines += [".end"]
+        log, wave = run_wave("\n".join(lines) + "\n", self.folder, name, table)
+        self.draws[name] = printed(log, "delvto_probe")
+        result = Run(name, code, vdd, stimulus, wave, log)
+        self.check_accesses(result)
+        return result
+
+    # ------------------------------------------------------------------
+    # Checks
+    # ------------------------------------------------------------------
+
+    def check_accesses(self, run):
+        stimulus = run.stimulus
+        wrong = measure.wrong_accesses(run.wave.time, run.wave[self.vector("iclk")],
+                                       stimulus.edges(),
+                                       [cycle.enable for cycle in stimulus.cycles], run.vdd)
+        if wrong:
+            raise MeasurementError(
+                f"{run.name}: ICLK did not follow EN at the edges of cycles {wrong}, "
+                f"so those accesses did not happen as driven")
+
+    def errors(self, run):
+        # wrong DOUT bits at each read and wrong cells after each access
+        stimulus = run.stimulus
+        outputs = self.outputs()
+        total = 0
+        cells = []
+        for index, address, word in stimulus.accesses():
+            if not stimulus.cycles[index].write:
+                at = self.sample_time(stimulus, index)
+                expected = sum(((word >> bit) & 1) << place for place, bit in enumerate(self.bits))
+                total += measure.count_errors(expected,
+                                              measure.sample_bits(run.wave, outputs, at, run.vdd))
+            for bit in self.bits:
+                cells.append((run.value(f"c{index}b{bit}q"), run.value(f"c{index}b{bit}qb"),
+                              (word >> bit) & 1))
+        return total + measure.cell_errors(cells, run.vdd)
+
+    def check_draws(self):
+        # the same mismatch draw in every run of this sample
+        for name, value in self.draws.items():
+            print(f"delvto_{name}_mv = {1000 * value:.6f}")
+        if len(set(self.draws.values())) != 1:
+            raise MeasurementError(f"runs of one sample saw different draws: {self.draws}")
+
+    # ------------------------------------------------------------------
+    # Trim search
+    # ------------------------------------------------------------------
+
+    def trim(self):
+        def passes(code):
+            run = self.simulate(f"search_code{code}", SEARCH_CYCLES, code, at_trim=True,
+                                initial=search_background())
+            return self.errors(run) == 0
+
+        first = search.first_passing_code(passes)
+        code = search.stored_code(first)
+        print(f"first_code = {first}")
+        print(f"trim_code = {code}")
+        return code
+
+
+def group_bit(path, word):
+    # xgN is the column group of data bit N, and any other sense amplifier
+    # starts with its latch low
+    match = re.fullmatch(r"xg(\d+)", path.split(".")[0])
+    return (word >> int(match.group(1))) & 1 if match else 0
+
+
+def report_cpu():
+    print(f"cpu_s = {cpu_seconds():.1f}")

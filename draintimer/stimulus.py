@@ -43,8 +43,9 @@ class Cycle:
 
 class Stimulus:
     def __init__(self, cycles, period, vdd, trim, first_edge=5e-9, edge=100e-12,
-                 change=2e-9, window=None):
+                 change=2e-9, window=None, initial=None):
         self.cycles = list(cycles)
+        self.initial = dict(initial or {})
         self.period = float(period)
         self.vdd = float(vdd)
         self.trim = trim
@@ -53,7 +54,7 @@ class Stimulus:
         self.change = float(change)
         self.window = None if window is None else tuple(float(value) for value in window)
         self._check()
-        self._expected = self._replay()
+        self._expected, self._held, self._memory = self._replay()
 
     def _check(self):
         if not self.cycles:
@@ -86,8 +87,12 @@ class Stimulus:
 
     # Expected memory contents
     def _replay(self):
-        memory = {}
+        for address, word in self.initial.items():
+            if not 0 <= address < WORDS or not 0 <= word < 2 ** DATA_BITS:
+                raise ValueError(f"initial word {word} at address {address} does not fit")
+        memory = dict(self.initial)
         expected = {}
+        held = {}
         for index, cycle in enumerate(self.cycles):
             if not cycle.enable:
                 continue
@@ -98,7 +103,8 @@ class Stimulus:
             else:
                 raise ValueError(
                     f"cycle {index} reads address {cycle.address}, which was never written")
-        return expected
+            held[index] = memory[cycle.address]
+        return expected, held, memory
 
     # ------------------------------------------------------------------
     # Timing
@@ -110,6 +116,13 @@ class Stimulus:
 
     def stop_time(self):
         return self.edges()[-1] + self.period
+
+    def accesses(self):
+        # (cycle index, address, word held there after the access)
+        return [(index, self.cycles[index].address, word) for index, word in self._held.items()]
+
+    def memory(self):
+        return dict(self._memory)
 
     def read_samples(self, margin=0.2e-9):
         if not 0 < margin < self.period:

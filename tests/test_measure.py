@@ -268,3 +268,191 @@ def test_worst_in_either_order(values):
 def test_worst_of_garbled_values_fails(values):
     with pytest.raises(MeasurementError):
         measure.worst(values)
+
+
+# ------------------------------------------------------------------
+# Access checks
+# ------------------------------------------------------------------
+
+EDGES = [2.05 * NS, 12.05 * NS]
+
+
+def test_every_enabled_edge_raised_iclk():
+    iclk = pulse(2.3 * NS, 3.1 * NS) + pulse(12.3 * NS, 13.1 * NS)
+    assert measure.wrong_accesses(TIME, iclk, EDGES, [True, True], VDD) == []
+
+
+def test_missing_and_spurious_accesses_are_named():
+    only_first = pulse(2.3 * NS, 3.1 * NS)
+    assert measure.wrong_accesses(TIME, only_first, EDGES, [True, True], VDD) == [1]
+    assert measure.wrong_accesses(TIME, only_first, EDGES, [False, False], VDD) == [0]
+    # ICLK held high from before the first edge never rises after it
+    stuck = np.full_like(TIME, VDD)
+    assert measure.wrong_accesses(TIME, stuck, EDGES, [True, True], VDD) == [0, 1]
+
+
+def test_iclk_rise_counts_for_its_own_cycle():
+    # a rise just before the second edge belongs to the first cycle
+    late = pulse(11.9 * NS, 12.5 * NS)
+    assert measure.wrong_accesses(TIME, late, EDGES, [True, False], VDD) == []
+    assert measure.wrong_accesses(TIME, late, EDGES, [False, True], VDD) == [0, 1]
+
+
+def test_access_check_bad_input_fails():
+    iclk = pulse(2.3 * NS, 3.1 * NS)
+    with pytest.raises(MeasurementError, match="2 edges for 1 enables"):
+        measure.wrong_accesses(TIME, iclk, EDGES, [True], VDD)
+    with pytest.raises(MeasurementError, match="increasing"):
+        measure.wrong_accesses(TIME, iclk, EDGES[::-1], [True, True], VDD)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.wrong_accesses(TIME, iclk, [2 * NS, 30 * NS], [True, True], VDD)
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.wrong_accesses(TIME, iclk * np.nan, EDGES, [True, True], VDD)
+
+
+def test_cell_bits_and_errors():
+    assert measure.cell_bit(1.75, 0.02, VDD) == 1
+    assert measure.cell_bit(0.02, 1.75, VDD) == 0
+    assert measure.cell_bit(0.9, 0.9, VDD) is None
+    assert measure.cell_bit(1.75, 1.75, VDD) is None
+    cells = [(1.75, 0.02, 1), (0.02, 1.75, 0), (0.02, 1.75, 1), (0.9, 0.8, 0)]
+    assert measure.cell_errors(cells, VDD) == 2
+    assert measure.cell_errors(cells[:2], VDD) == 0
+
+
+def test_cell_check_bad_input_fails():
+    with pytest.raises(MeasurementError, match="no cells"):
+        measure.cell_errors([], VDD)
+    with pytest.raises(MeasurementError, match="not 0 or 1"):
+        measure.cell_errors([(1.75, 0.02, 2)], VDD)
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure.cell_errors([("high", 0.02, 1)], VDD)
+
+
+# ------------------------------------------------------------------
+# Edges of one access
+# ------------------------------------------------------------------
+# One read from the clock edge at 2.05 ns: RWL rises at 2.4 ns, RBL
+# falls from 2.5 ns at 1 mV/ps to the trip level of 0.9 V, SAE of two
+# groups rises at 2.95 and 3.0 ns, the wordline is open from 2.6 to
+# 3.2 ns, the select from 2.6 to 3.15 ns and PREB falls at 3.5 ns.
+
+TRIP_LEVEL = 0.9
+
+
+def read_wave(rbl_start=2.5 * NS, sae_first=2.95 * NS, preb_fall=3.5 * NS, wl_fall=3.2 * NS):
+    return wave_of(
+        rwl=pulse(2.4 * NS - 50 * PS, 3.3 * NS),
+        rbl=VDD - ramp(rbl_start, 0.0, VDD, length=1800 * PS),
+        trip=np.full_like(TIME, TRIP_LEVEL),
+        sae0=pulse(sae_first - 50 * PS, 3.6 * NS),
+        sae1=pulse(3.0 * NS - 50 * PS, 3.6 * NS),
+        wl=pulse(2.6 * NS - 50 * PS, wl_fall - 50 * PS),
+        sel=pulse(2.6 * NS - 50 * PS, 3.15 * NS - 50 * PS),
+        preb=pulse(2.2 * NS - 50 * PS, preb_fall - 50 * PS),
+        dl=VDD - ramp(2.9 * NS, 0.0, 0.3) + ramp(3.7 * NS, 0.0, 0.5),
+        dlb=np.full_like(TIME, VDD),
+    )
+
+
+SENSES = ["v(sae0)", "v(sae1)"]
+
+
+def test_replica_timing_known_answer():
+    window, replica = measure.replica_timing(read_wave(), "v(rwl)", "v(rbl)", "v(trip)", SENSES,
+                                             EDGES[0], VDD)
+    assert window == pytest.approx(550 * PS, abs=PS)
+    # RBL reaches 0.9 V after 900 ps at 1 mV/ps
+    assert replica == pytest.approx(1000 * PS, abs=PS)
+
+
+def test_replica_timing_picks_earliest_sense_in_either_order():
+    wave = read_wave(sae_first=3.05 * NS)
+    for senses in (SENSES, SENSES[::-1]):
+        window, replica = measure.replica_timing(wave, "v(rwl)", "v(rbl)", "v(trip)", senses,
+                                                 EDGES[0], VDD)
+        assert window == pytest.approx(600 * PS, abs=PS)
+
+
+def test_replica_tripping_before_rwl_is_negative():
+    wave = read_wave(rbl_start=1.0 * NS)
+    window, replica = measure.replica_timing(wave, "v(rwl)", "v(rbl)", "v(trip)", SENSES,
+                                             0.5 * NS, VDD)
+    assert replica == pytest.approx(-500 * PS, abs=PS)
+
+
+def test_wordline_close_known_answer_and_sign():
+    assert measure.wordline_close(read_wave(), "v(wl)", SENSES, EDGES[0], VDD) == \
+        pytest.approx(250 * PS, abs=PS)
+    early = read_wave(wl_fall=2.8 * NS)
+    assert measure.wordline_close(early, "v(wl)", SENSES, EDGES[0], VDD) == \
+        pytest.approx(-150 * PS, abs=PS)
+
+
+def test_precharge_gap_takes_latest_closing_signal_in_either_order():
+    wave = read_wave()
+    for closing in (["v(wl)", "v(sel)"], ["v(sel)", "v(wl)"]):
+        assert measure.precharge_gap(wave, "v(preb)", closing, EDGES[0], VDD) == \
+            pytest.approx(300 * PS, abs=PS)
+
+
+def test_precharge_returning_first_is_negative():
+    wave = read_wave(preb_fall=3.0 * NS)
+    assert measure.precharge_gap(wave, "v(preb)", ["v(wl)", "v(sel)"], EDGES[0], VDD) == \
+        pytest.approx(-200 * PS, abs=PS)
+
+
+def test_edge_checks_without_pulse_fail():
+    wave = read_wave()
+    flat = wave_of(preb=np.zeros_like(TIME), wl=pulse(2.55 * NS, 3.15 * NS))
+    with pytest.raises(MeasurementError, match="no rise crossing"):
+        measure.precharge_gap(flat, "v(preb)", ["v(wl)"], EDGES[0], VDD)
+    with pytest.raises(MeasurementError):
+        measure.precharge_gap(wave, "v(preb)", [], EDGES[0], VDD)
+    with pytest.raises(MeasurementError):
+        measure.wordline_close(wave, "v(wl)", [], EDGES[0], VDD)
+    with pytest.raises(MeasurementError, match="no vector"):
+        measure.replica_timing(wave, "v(rwl)", "v(rbl)", "v(missing)", SENSES, EDGES[0], VDD)
+
+
+def test_data_line_peak_after_sense():
+    # DL climbs 0.5 V above its level from 3.7 ns, after SAE falls at 3.6 ns
+    wave = read_wave()
+    peak = measure.peak_after_sense(wave, ["v(dl)", "v(dlb)"], "v(sae0)", EDGES[0], EDGES[1], VDD)
+    assert peak == pytest.approx(VDD + 0.2, abs=1e-3)
+    for lines in (["v(dl)", "v(dlb)"], ["v(dlb)", "v(dl)"]):
+        assert measure.peak_after_sense(wave, lines, "v(sae0)", EDGES[0], 3.7 * NS, VDD) == \
+            pytest.approx(VDD, abs=1e-3)
+
+
+def test_data_line_peak_window_errors():
+    wave = read_wave()
+    with pytest.raises(MeasurementError, match="after the window ends"):
+        measure.peak_after_sense(wave, ["v(dl)"], "v(sae0)", EDGES[0], 3.0 * NS, VDD)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.peak_after_sense(wave, ["v(dl)"], "v(sae0)", EDGES[0], 30 * NS, VDD)
+    with pytest.raises(MeasurementError):
+        measure.peak_after_sense(wave, [], "v(sae0)", EDGES[0], EDGES[1], VDD)
+
+
+def test_write_pulse_ratio_known_answer():
+    # open 600 ps, cell flips 200 ps after the wordline rises
+    wordline = pulse(3 * NS - 50 * PS, 3.6 * NS - 50 * PS)
+    q = VDD - ramp(3.1 * NS, 0.0, VDD, length=200 * PS)
+    qb = ramp(3.1 * NS, 0.0, VDD, length=200 * PS)
+    wave = wave_of(wl=wordline, q=q, qb=qb)
+    assert measure.write_pulse_ratio(wave, "v(wl)", "v(q)", "v(qb)", 2 * NS, VDD) == \
+        pytest.approx(3.0, rel=1e-2)
+    assert measure.write_pulse_ratio(wave, "v(wl)", "v(qb)", "v(q)", 2 * NS, VDD) == \
+        pytest.approx(3.0, rel=1e-2)
+
+
+def test_write_pulse_ratio_below_one_and_lost_write():
+    wordline = pulse(3 * NS - 50 * PS, 3.1 * NS - 50 * PS)
+    q = VDD - ramp(3.1 * NS, 0.0, VDD, length=200 * PS)
+    qb = ramp(3.1 * NS, 0.0, VDD, length=200 * PS)
+    assert measure.write_pulse_ratio(wave_of(wl=wordline, q=q, qb=qb), "v(wl)", "v(q)", "v(qb)",
+                                     2 * NS, VDD) == pytest.approx(0.5, rel=1e-2)
+    held = wave_of(wl=wordline, q=np.full_like(TIME, VDD), qb=np.zeros_like(TIME))
+    with pytest.raises(MeasurementError):
+        measure.write_pulse_ratio(held, "v(wl)", "v(q)", "v(qb)", 2 * NS, VDD)

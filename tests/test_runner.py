@@ -5,7 +5,8 @@
 import pytest
 
 from draintimer.errors import MeasurementError
-from draintimer.runner import conditions, header_at, printed
+from draintimer.runner import (SimulationError, check_log, conditions, control, group_bit,
+                               header_at, initial_conditions, printed, search_background)
 
 HEADER = """* ss_cold sample 3
 .param MC_MM_SWITCH=1
@@ -104,3 +105,65 @@ def test_conditions_missing_header_fails(tmp_path):
     environ["SIGNOFF_HEADER"] = str(tmp_path / "absent.spice")
     with pytest.raises(MeasurementError, match="does not exist"):
         conditions(environ)
+
+
+# ------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------
+
+def test_clean_log_passes():
+    check_log(LOG + "Note: Dynamic gmin stepping completed\n", "search_code0")
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed",
+                                  "Warning: True gmin stepping failed",
+                                  "Warning: source stepping failed"])
+def test_failed_operating_point_gives_no_figure(line):
+    with pytest.raises(SimulationError, match="operating point"):
+        check_log(LOG + line + "\n", "search_code0")
+
+
+def test_error_line_or_exit_status_fails():
+    with pytest.raises(SimulationError, match="out of interval"):
+        check_log(LOG + "Error: measure  c3b0q  find(AT) : out of interval\n", "access")
+    with pytest.raises(SimulationError, match="exit status 1"):
+        check_log(LOG, "access", 1)
+
+
+# ------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------
+
+def test_control_saves_samples_but_writes_only_vectors():
+    samples = [(f"c0b{bit}q", f"v(xc{bit}.q)", 4e-9) for bit in range(9)]
+    lines = control(["v(clk)", "v(iclk)", "v(clk)"], 5.1e-9, "run.txt", "@m.x[delvto]", samples)
+    saves = [line for line in lines if line.startswith("save ")]
+    saved = " ".join(saves).replace("save ", "").split()
+    assert len(saves) == 2 and len(saved) == 11 and saved.count("v(clk)") == 1
+    assert "tran 100p 5.100000e-09" in lines
+    assert "meas tran c0b8q find v(xc8.q) at=4.000000e-09" in lines
+    assert lines[-2] == "wrdata run.txt v(clk) v(iclk)"
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+
+
+def test_initial_conditions_in_volts():
+    lines = initial_conditions({"xc0_0.q": 1, "xc0_0.qb": 0, "xctl.xfen.s1": 1,
+                                "xg3.xsa.q": 0, "xg3.xsa.qb": 1}, 1.62)
+    assert lines == [".ic v(xc0_0.q)=1.62 v(xc0_0.qb)=0 v(xctl.xfen.s1)=1.62 v(xg3.xsa.q)=0",
+                     ".ic v(xg3.xsa.qb)=1.62"]
+
+
+def test_search_background_is_opposite_to_first_access():
+    background = search_background()
+    # far word 63 is first written with ones, near word 0 with zeros
+    assert background[63] == 0 and background[0] == 15
+    # the rest of their columns: opposite to the first read
+    assert all(background[address] == 0 for address in range(3, 64, 4))
+    assert all(background[address] == 15 for address in range(0, 64, 4))
+    assert 1 not in background and 62 not in background
+
+
+def test_latch_bit_of_each_group():
+    assert group_bit("xg3.xsa", 0b1000) == 1
+    assert group_bit("xg0.xsa", 0b1000) == 0
+    assert group_bit("xrep.xrsa", 0b1111) == 0

@@ -207,3 +207,18 @@ def test_inverse_is_complement():
     inverse = dict(checkerboard(inverse=True))
     assert all(inverse[address] == normal[address] ^ 0xF for address in range(64))
     assert normal[0] == 0x0 and normal[1] == 0xF and normal[4] == 0xF
+
+
+def test_initial_contents_feed_reads_and_accesses():
+    cycles = [Cycle(False, 9), Cycle(True, 9, 0x3), Cycle(False, 9), Cycle(False, 2, enable=False)]
+    stimulus = Stimulus(cycles, 10e-9, 1.8, trim=0, initial={9: 0xC, 2: 0x1})
+    assert [(index, word) for index, at, word in stimulus.read_samples()] == [(0, 0xC), (2, 0x3)]
+    assert stimulus.accesses() == [(0, 9, 0xC), (1, 9, 0x3), (2, 9, 0x3)]
+    assert stimulus.memory() == {9: 0x3, 2: 0x1}
+
+
+def test_initial_word_out_of_range_fails():
+    with pytest.raises(ValueError, match="does not fit"):
+        Stimulus([Cycle(False, 9)], 10e-9, 1.8, trim=0, initial={9: 0x10})
+    with pytest.raises(ValueError, match="does not fit"):
+        Stimulus([Cycle(False, 9)], 10e-9, 1.8, trim=0, initial={64: 0x1})
