@@ -14,7 +14,7 @@ from draintimer.errors import MeasurementError
 from draintimer.runner import ALL_ONES, FAR, NEAR
 from draintimer.stimulus import DATA_BITS, WORDS, Cycle, Stimulus, cell_of
 
-PERIOD     = 10e-9
+PERIOD     = 6e-9
 FIRST_EDGE = 1e-9
 SAMPLE     = 4e-9
 GROUP      = DATA_BITS - 1

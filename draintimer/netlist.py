@@ -290,3 +290,8 @@ def bench_nets(lines):
         if words and words[0][0].lower() in "xmvirlcb":
             nets.update(word.lower() for word in words[1:])
     return nets
+
+
+def schematic_nets(schematic):
+    # net labels of an xschem schematic, in lower case
+    return {label.lower() for label in re.findall(r"\blab=([^\s}]+)", schematic)}

@@ -131,14 +131,18 @@ def printed(text, name):
 # leave a latch between the rails, as the EN flip-flop once was at
 # 0.72 V, so such a run gives no figure.
 
+def check_operating_point(log, name):
+    failure = OP_FAILURE.search(log)
+    if failure:
+        raise SimulationError(f"ngspice run {name}: operating point with '{failure.group(0)}'")
+
+
 def check_log(log, name, status=0):
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit status {status}"
         raise SimulationError(f"ngspice run {name} failed: {detail}")
-    failure = OP_FAILURE.search(log)
-    if failure:
-        raise SimulationError(f"ngspice run {name}: operating point with '{failure.group(0)}'")
+    check_operating_point(log, name)
 
 
 def run(deck_text, folder, name):
@@ -188,8 +192,13 @@ def control(vectors, stop, table, probe, samples=(), tstep=TSTEP):
 
 
 def initial_conditions(levels, vdd):
-    # levels maps a node to its start level as a fraction of vdd
-    pairs = [f"v({node})={level * vdd:g}" for node, level in levels.items()]
+    # levels maps a node to its start level as a fraction of vdd, and vdd
+    # is a number or a parameter such as {vdd}
+    def volts(level):
+        if isinstance(vdd, str):
+            return vdd if level else "0"
+        return f"{level * vdd:g}"
+    pairs = [f"v({node})={volts(level)}" for node, level in levels.items()]
     return [".ic " + " ".join(pairs[first:first + 4]) for first in range(0, len(pairs), 4)]
 
 
@@ -221,7 +230,41 @@ def directions(cell):
 
 FLIP_FLOP   = {"s1": 1}
 IDLE_CELL   = {"q": 0, "qb": 1}
-LATCH_NODES = ("q", "qb")
+START_CELLS = ("dff", "sense_amp", "bitcell")
+
+
+def check_start_nodes(levels, leaves):
+    # ngspice ignores an initial condition on a node that does not exist
+    for path, cell in leaves:
+        schematic = SYMBOLS / f"{cell}.sch"
+        if not schematic.exists():
+            raise MeasurementError(f"no schematic {schematic} to find the nodes of {cell}")
+        nets = netlist.schematic_nets(schematic.read_text())
+        for node in levels:
+            name = node[len(path) + 1:]
+            if node.startswith(path + ".") and "." not in name and name not in nets:
+                raise MeasurementError(f"{cell} has no node {name} to start from")
+
+
+def cleared_state(leaves, held, latch, prefix=""):
+    # leaves are (path, cell); held maps the path of each array cell to
+    # its bit, and latch is the word that the output latches hold
+    levels = {}
+    for path, cell in leaves:
+        if cell == "dff":
+            states = FLIP_FLOP
+        elif cell == "sense_amp":
+            bit = group_bit(path[len(prefix):], latch)
+            states = {"q": bit, "qb": 1 - bit}
+        elif cell == "bitcell" and path in held:
+            states = {"q": held[path], "qb": 1 - held[path]}
+        elif cell == "bitcell":
+            states = IDLE_CELL
+        else:
+            raise MeasurementError(f"no start state for {cell} {path}")
+        for name, level in states.items():
+            levels[f"{path}.{name}"] = level
+    return levels
 
 
 @dataclass
@@ -311,31 +354,16 @@ class Die:
     # ------------------------------------------------------------------
 
     def start_levels(self, memory, latch):
-        levels = {}
+        held = {}
         for row in range(ROWS):
             for column in range(COLUMNS):
                 if self.present(row, column):
                     address = row * MUX + column % MUX
-                    bit = (memory.get(address, 0) >> (column // MUX)) & 1
-                    path = self.cell_path(row, column)
-                    levels[self.node(f"{path}.q")] = bit
-                    levels[self.node(f"{path}.qb")] = 1 - bit
-
-        for path, cell in self.scope.leaves(["dff", "sense_amp", "bitcell"]):
-            if cell == "dff":
-                states = FLIP_FLOP
-            elif cell == "sense_amp":
-                bit = group_bit(path[len(self.prefix):], latch)
-                states = {"q": bit, "qb": 1 - bit}
-            elif f"{path}.q" in levels:
-                continue
-            else:
-                states = IDLE_CELL
-            inside = netlist.nets_inside(netlist.subcircuit(self.cells, cell))
-            for name, level in states.items():
-                if name not in inside:
-                    raise MeasurementError(f"{cell} has no node {name} to start from")
-                levels[f"{path}.{name}"] = level
+                    held[self.prefix + self.cell_path(row, column)] = \
+                        (memory.get(address, 0) >> (column // MUX)) & 1
+        leaves = self.scope.leaves(START_CELLS)
+        levels = cleared_state(leaves, held, latch, self.prefix)
+        check_start_nodes(levels, leaves)
         return levels
 
     # ------------------------------------------------------------------

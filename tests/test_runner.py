@@ -2,10 +2,16 @@
 # test_runner.py    header rewrite, printed figures and conditions
 # ------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from draintimer.errors import MeasurementError
-from draintimer.runner import (SimulationError, check_log, conditions, control, group_bit,
+from draintimer.runner import (SimulationError, check_log, check_start_nodes, cleared_state,
+                               conditions, control, group_bit,
                                header_at, initial_conditions, printed, search_background)
 
 HEADER = """* ss_cold sample 3
@@ -167,3 +173,52 @@ def test_latch_bit_of_each_group():
     assert group_bit("xg3.xsa", 0b1000) == 1
     assert group_bit("xg0.xsa", 0b1000) == 0
     assert group_bit("xrep.xrsa", 0b1111) == 0
+
+
+def test_cleared_state_of_each_leaf():
+    leaves = [("xdt.xctl.xfen", "dff"), ("xdt.xg2.xsa", "sense_amp"),
+              ("xdt.xarr.xc0_8", "bitcell"), ("xdt.xrep.xrd4", "bitcell")]
+    levels = cleared_state(leaves, {"xdt.xarr.xc0_8": 1}, 0b0100, "xdt.")
+    assert levels == {"xdt.xctl.xfen.s1": 1, "xdt.xg2.xsa.q": 1, "xdt.xg2.xsa.qb": 0,
+                      "xdt.xarr.xc0_8.q": 1, "xdt.xarr.xc0_8.qb": 0,
+                      "xdt.xrep.xrd4.q": 0, "xdt.xrep.xrd4.qb": 1}
+    with pytest.raises(MeasurementError, match="no start state"):
+        cleared_state([("xdt.xctl.xnew", "latch")], {}, 0)
+
+
+# ------------------------------------------------------------------
+# Operating point check of deck runs
+# ------------------------------------------------------------------
+
+def op_check(folder, log=None):
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    script = Path(__file__).resolve().parent.parent / "benches" / "op_check.py"
+    return subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def test_op_check_passes_clean_log(tmp_path):
+    result = op_check(tmp_path, LOG + "Note: Dynamic gmin stepping completed\n")
+    assert result.returncode == 0 and "operating_point_failures = 0" in result.stdout
+
+
+def test_op_check_fails_failed_stepping_and_missing_log(tmp_path):
+    result = op_check(tmp_path, LOG + "Warning: Dynamic gmin stepping failed\n")
+    assert result.returncode == 1 and "gmin stepping failed" in result.stderr
+    (tmp_path / "run.log").unlink()
+    assert op_check(tmp_path).returncode == 1
+
+
+def test_start_nodes_must_exist_in_schematic():
+    leaves = [("xdt.xctl.xfen", "dff"), ("xdt.xg0.xsa", "sense_amp")]
+    check_start_nodes({"xdt.xctl.xfen.s1": 1, "xdt.xg0.xsa.q": 0}, leaves)
+    with pytest.raises(MeasurementError, match="dff has no node s2"):
+        check_start_nodes({"xdt.xctl.xfen.s2": 1}, leaves)
+    with pytest.raises(MeasurementError, match="no schematic"):
+        check_start_nodes({"xdt.xg0.xnew.q": 1}, [("xdt.xg0.xnew", "latch")])
+
+
+def test_initial_conditions_follow_supply_parameter():
+    assert initial_conditions({"xdt.xctl.xfen.s1": 1, "xdt.xg0.xsa.q": 0}, "{vdd}") == \
+        [".ic v(xdt.xctl.xfen.s1)={vdd} v(xdt.xg0.xsa.q)=0"]
