@@ -112,7 +112,7 @@ def netlist():
               "* output latches at 0"] + start_state()
     lines += ["", "* From the cleared state the plain Newton solve needs more than the",
               "* default 100 iterations.",
-              f".option itl1={runner.DC_ITERATIONS}"]
+              f".option itl1={runner.DC_ITERATIONS} trtol={runner.TRTOL}"]
     lines += [""] + control(stimulus) + ["", ".end"]
     return "\n".join(lines) + "\n"
 

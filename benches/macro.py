@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from draintimer import deck, measure, netlist, runner, search
 from draintimer.errors import MeasurementError
 from draintimer.runner import ALL_ONES, FAR, NEAR
-from draintimer.stimulus import COLUMNS, DATA_BITS, MUX, ROWS, Cycle, Stimulus, cell_of, checkerboard
+from draintimer.stimulus import (COLUMNS, DATA_BITS, MUX, ROWS, WORDS, Cycle, Stimulus, cell_of,
+                                 checkerboard)
 
 PERIOD = 10e-9
 SETUP  = 0.5e-9
@@ -93,6 +94,8 @@ def access_figures(die, run):
             continue
         window, replica = measure.replica_timing(wave, rwl, rbl, trip, die.senses(),
                                                  edges[index], vdd)
+        if window <= 0:
+            raise MeasurementError(f"SAE rose {-1e12 * window:.0f} ps before RWL in cycle {index}")
         shares.append((replica / window, window, replica, index))
     share, window, replica, far_read = min(shares)
     figures.update(rwl_to_sae_ns=1e9 * window, replica_ns=1e9 * replica, replica_share=share)
@@ -170,38 +173,49 @@ def access(die):
 # Checkerboard in, the read-then-write case on word 0 and word 4 of the
 # same column, then every word out. Every cell is checked after each
 # access and once more at the end.
+#
+# At trtol=0.5 the 130 cycles would pass the bench's 45-minute limit, so
+# this run alone keeps the default truncation error, and the trim search
+# before it keeps trtol=0.5. The parameters step_ps (a cap on the time
+# step) and words (only that many words from each end of the array)
+# serve the comparison against a 10 ps step that supports this.
 
 def pattern(die):
     params = die.conditions.params
     try:
         frequency = float(params["freq_mhz"]) * 1e6
         inverse = int(float(params["inverse"]))
+        step = f"{float(params['step_ps']):g}p" if "step_ps" in params else runner.TSTEP
+        ends = int(params.get("words", WORDS // 2))
     except (KeyError, ValueError) as error:
         raise MeasurementError(f"pattern needs freq_mhz and inverse: {error}") from error
     if inverse not in (0, 1):
         raise MeasurementError(f"inverse is {inverse}, not 0 or 1")
+    if not NEAR + 4 < ends <= WORDS // 2:
+        raise MeasurementError(f"words is {ends}, not {NEAR + 5} to {WORDS // 2}")
     code = die.trim()
 
-    board = dict(checkerboard(bool(inverse)))
+    pattern_words = checkerboard(bool(inverse))
+    board = dict(pattern_words[:ends] + pattern_words[WORDS - ends:])
     cycles = [Cycle(True, address, word) for address, word in board.items()]
     cycles += [Cycle(False, NEAR), Cycle(True, NEAR + 4, ALL_ONES ^ board[NEAR])]
     cycles += [Cycle(False, address) for address in board]
     period = 1 / frequency
     stimulus = die.stimulus(cycles, code, 1.0, {}, period)
     end = die.sample_time(stimulus, len(cycles) - 1)
+    written = [(row, column) for row in range(ROWS) for column in range(COLUMNS)
+               if row * MUX + column % MUX in board]
     every = [(f"end_{row}_{column}_{side}", die.cell_vectors(row, column)[place], end)
-             for row in range(ROWS) for column in range(COLUMNS)
-             for place, side in enumerate(("q", "qb"))]
+             for row, column in written for place, side in enumerate(("q", "qb"))]
 
-    run = die.simulate("pattern", cycles, code, samples=every, period=period)
+    run = die.simulate("pattern", cycles, code, samples=every, period=period, accurate=False,
+                       tstep=step)
     errors = die.errors(run)
     memory = run.stimulus.memory()
     held = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            bit = (memory[row * MUX + column % MUX] >> (column // MUX)) & 1
-            held.append((run.value(f"end_{row}_{column}_q"), run.value(f"end_{row}_{column}_qb"),
-                         bit))
+    for row, column in written:
+        bit = (memory[row * MUX + column % MUX] >> (column // MUX)) & 1
+        held.append((run.value(f"end_{row}_{column}_q"), run.value(f"end_{row}_{column}_qb"), bit))
     end_errors = measure.cell_errors(held, run.vdd)
     die.check_draws()
     print(f"end_cell_errors = {end_errors}")

@@ -18,16 +18,16 @@ ROOT    = Path(__file__).resolve().parent.parent
 SPICE   = ROOT / "spice"
 SYMBOLS = ROOT / "xschem"
 
-TRIM_VDD  = 1.80
-TRIM_TEMP = 27.0
-TRTOL     = 0.5
-TSTEP     = "100p"
-FAR       = WORDS - 1
-NEAR      = 0
-ALL_ONES  = 2 ** DATA_BITS - 1
-TAIL      = 0.1e-9
+TRIM_VDD      = 1.80
+TRIM_TEMP     = 27.0
+TRTOL         = 0.5
+TSTEP         = "100p"
 DC_ITERATIONS = 500
-SAVE_LINE = 8
+TAIL          = 0.1e-9
+SAVE_LINE     = 8
+FAR           = WORDS - 1
+NEAR          = 0
+ALL_ONES      = 2 ** DATA_BITS - 1
 
 TEMP_LINE  = re.compile(r"^\.temp[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE   = re.compile(r"^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
@@ -235,15 +235,19 @@ START_CELLS = ("dff", "sense_amp", "bitcell")
 
 def check_start_nodes(levels, leaves):
     # ngspice ignores an initial condition on a node that does not exist
-    for path, cell in leaves:
+    cells = dict(leaves)
+    nets = {}
+    for cell in set(cells.values()):
         schematic = SYMBOLS / f"{cell}.sch"
         if not schematic.exists():
             raise MeasurementError(f"no schematic {schematic} to find the nodes of {cell}")
-        nets = netlist.schematic_nets(schematic.read_text())
-        for node in levels:
-            name = node[len(path) + 1:]
-            if node.startswith(path + ".") and "." not in name and name not in nets:
-                raise MeasurementError(f"{cell} has no node {name} to start from")
+        nets[cell] = netlist.schematic_nets(schematic.read_text())
+    for node in levels:
+        path, name = node.rsplit(".", 1)
+        if path not in cells:
+            raise MeasurementError(f"{node} is not inside a known leaf cell")
+        if name not in nets[cells[path]]:
+            raise MeasurementError(f"{cells[path]} has no node {name} to start from")
 
 
 def cleared_state(leaves, held, latch, prefix=""):
@@ -387,7 +391,7 @@ class Die:
         return self.sample_time(stimulus, len(stimulus.cycles) - 1) + TAIL
 
     def simulate(self, name, cycles, code, vectors=(), at_trim=False, initial=None, latch=0,
-                 extra=(), samples=(), period=None):
+                 extra=(), samples=(), period=None, accurate=True, tstep=TSTEP):
         vdd = self.supply(at_trim)
         header = self.search_header if at_trim else self.conditions.header
         stimulus = self.stimulus(cycles, code, vdd, initial or {}, period)
@@ -402,9 +406,11 @@ class Die:
         # From the cleared state the plain Newton solve took about 430
         # iterations at tt, past the default 100, and the dynamic gmin
         # stepping that followed it failed.
-        lines += ["", f".option trtol={TRTOL} itl1={DC_ITERATIONS}", ""]
-        lines += control(vectors, self.stop_time(stimulus), table, self.probe(),
-                         self.samples(stimulus) + list(samples))
+        lines += ["", f".option itl1={DC_ITERATIONS}"]
+        if accurate:
+            lines.append(f".option trtol={TRTOL}")
+        lines += [""] + control(vectors, self.stop_time(stimulus), table, self.probe(),
+                                self.samples(stimulus) + list(samples), tstep)
         lines += [".end"]
         log, wave = run_wave("\n".join(lines) + "\n", self.folder, name, table)
         self.draws[name] = printed(log, "delvto_probe")

@@ -456,3 +456,13 @@ def test_write_pulse_ratio_below_one_and_lost_write():
     held = wave_of(wl=wordline, q=np.full_like(TIME, VDD), qb=np.zeros_like(TIME))
     with pytest.raises(MeasurementError):
         measure.write_pulse_ratio(held, "v(wl)", "v(q)", "v(qb)", 2 * NS, VDD)
+
+
+def test_edge_time_and_pulse_fall():
+    wave = read_wave()
+    assert measure.edge_time(wave, "v(wl)", "rise", EDGES[0], VDD / 2) == \
+        pytest.approx(2.6 * NS, abs=PS)
+    assert measure.pulse_fall(wave, "v(wl)", EDGES[0], VDD) == pytest.approx(3.2 * NS, abs=PS)
+    # a pulse that started before the edge is not this access's pulse
+    with pytest.raises(MeasurementError):
+        measure.pulse_fall(wave, "v(wl)", 2.7 * NS, VDD)

@@ -226,3 +226,13 @@ def test_slice_without_array_fails():
     text = SMALL.replace("xarr BL0 BLB0 BL12 BLB12 BL15 BLB15 WL0 WL1 WL15 VDD VSS array\n", "")
     with pytest.raises(MeasurementError, match="0 arrays"):
         slice_lines(text)
+
+
+def test_project_macro_slices():
+    levels = [(ROOT / "spice" / f"{level}.sp").read_text() for level in deck.LEVELS]
+    instances, loads = split.column_slice(netlist.library(*levels), FIXTURE)
+    cells = [instance for instance in instances if instance.cell == "bitcell"]
+    # two full columns of 16 and the near and far rows of the other 14
+    assert len(cells) == 2 * 16 + 2 * 14
+    assert {instance.name for instance in instances} >= {"xctl", "xdec", "xrep", "xg3"}
+    assert loads
