@@ -8,14 +8,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from draintimer import deck
+from draintimer import deck, runner
+from draintimer.netlist import Instance, Scope, library, port_directions
 
 PINS = ["EN", "WE", "A0", "A1", "A2", "A3", "A4", "A5",
         "DIN0", "DIN1", "DIN2", "DIN3", "TRIM0", "TRIM1", "TRIM2"]
-Q = {"EN": "iclk", "WE": "xc.weq", "A0": "xc.aq0", "A1": "xc.aq1",
+Q = {"EN": "iclk", "WE": "weq", "A0": "aq0", "A1": "aq1",
      "A2": "aq2", "A3": "aq3", "A4": "aq4", "A5": "aq5",
      "DIN0": "dq0", "DIN1": "dq1", "DIN2": "dq2", "DIN3": "dq3",
      "TRIM0": "tq0", "TRIM1": "tq1", "TRIM2": "tq2"}
+SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 
 EDGES = [2e-9, 12e-9]
 SETUP = 0.5e-9
@@ -66,7 +68,39 @@ def clock():
     return f"vclk src_clk 0 pwl({pairs})"
 
 
+def control():
+    # The control block's port list is read from control.sp. Its pins
+    # take the buffered inputs, and every other input from the rest of
+    # the macro (DONE0 and the replica wordline) is held low, so ICLK
+    # keeps what it captured.
+    cells = library(runner.SPICE.joinpath("control.sp").read_text(), *leaf_symbols())
+    pins = {"CLK": "clk", **{pin: pin.lower() for pin in PINS}}
+    directions = port_directions(cells, "control", runner.directions)
+    nets, held = [], []
+    for port in cells["control"].ports:
+        port = port.upper()
+        net = pins.get(port) or SUPPLIES.get(port) or port.lower()
+        if port not in pins and port not in SUPPLIES and directions[port] == "in":
+            held.append(f"v{net} {net} 0 0")
+        nets.append(net)
+    instance = Instance("xc", tuple(nets), "control")
+    scope = Scope(cells, [instance])
+    q = {pin: scope.node(f"xc.{net}") for pin, net in Q.items()}
+    return [instance.line()] + held, q
+
+
+def leaf_symbols():
+    # Empty subcircuits with the pins of each leaf, in symbol order, which
+    # is the order xschem writes them in.
+    texts = []
+    for symbol in sorted(runner.SYMBOLS.glob("*.sym")):
+        pins = runner.directions(symbol.stem)
+        texts.append(f".subckt {symbol.stem} {' '.join(pins)}\n.ends\n")
+    return texts
+
+
 def netlist():
+    block, q = control()
     lines = HEADER.split("\n") + deck.supply()
     lines += ["", "* clock and input sources, 100 ps edges", clock()]
     lines += [source(pin) for pin in PINS]
@@ -74,17 +108,14 @@ def netlist():
     for pin in ["clk"] + [pin.lower() for pin in PINS]:
         lines += deck.inverter(f"{pin}1", f"mid_{pin}", f"src_{pin}", "vb")
         lines += deck.inverter(f"{pin}2", pin, f"mid_{pin}", "vb", 1.68, 0.84)
-    lines += ["", "* control, with DONE0 held low so ICLK keeps what it captured",
-              "xc clk " + " ".join(pin.lower() for pin in PINS) + " done0 iclk preb wlen wen rd",
-              "+ sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 aq2 aq3 aq4 aq5"
-              " dq0 dq1 dq2 dq3 tq0 tq1 tq2 vdd 0 control",
-              "vdone done0 0 0", "", ".control",
-              "save " + " ".join(f"v({node})" for node in Q.values()),
+    lines += ["", "* control, with its inputs from the rest of the macro held low"] + block
+    lines += ["", ".control",
+              "save " + " ".join(f"v({node})" for node in q.values()),
               "tran 100p 20n", "", "* every flip-flop after each edge", "let errors = 0"]
     for index, edge in enumerate(EDGES):
         for pin in PINS:
             name = f"q{index}_{pin.lower()}"
-            lines.append(f"meas tran {name} find v({Q[pin]}) at={edge + 4e-9:.4e}")
+            lines.append(f"meas tran {name} find v({q[pin]}) at={edge + 4e-9:.4e}")
             lines.append(f"let errors = errors + (({name} gt half) ne {window_value(pin, index)})")
     lines += ["print errors", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"

@@ -4,12 +4,16 @@
 # ------------------------------------------------------------------
 
 import sys
+from functools import lru_cache
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from draintimer import deck
+from draintimer.netlist import Instance, Scope, library
 from draintimer.stimulus import PINS, ROWS
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
 
 # times in ns
 RAMP    = 20
@@ -25,11 +29,19 @@ LEVELS = {"clk": "{clk_level*vdd}", "en": "{en_level*vdd}",
           "trim0": "{vdd}", "trim1": "{vdd}", "trim2": "{vdd}"}
 
 # forced flip-flops, their outputs and the start state of each
-STARTS = [("xfen", "xdt.iclk", "iclk_start"), ("xfwe", "xdt.xctl.weq", "we_start"),
-          ("xft0", "xdt.tq0", "1"), ("xft1", "xdt.tq1", "1"), ("xft2", "xdt.tq2", "1")]
+STARTS = [("xfen", "xctl.iclk", "iclk_start"), ("xfwe", "xctl.weq", "we_start"),
+          ("xft0", "xctl.tq0", "1"), ("xft1", "xctl.tq1", "1"), ("xft2", "xctl.tq2", "1")]
 
 CASES = ["en", "clk", "iclk", "we"]
 PARAMETERS = {"en": "en_level", "clk": "clk_level", "iclk": "iclk_start", "we": "we_start"}
+
+
+@lru_cache(maxsize=None)
+def macro_node(path):
+    # a net of the macro by its path inside xdt, named as ngspice names it
+    cells = library(*[(SPICE / f"{level}.sp").read_text() for level in deck.LEVELS])
+    macro = Instance("xdt", tuple(deck.macro_nodes()), "draintimer")
+    return Scope(cells, [macro]).node(f"xdt.{path}")
 
 
 def ns(value):
@@ -77,7 +89,7 @@ def starts():
         else:
             one, zero = f"({{{state}}}) * v(vdd)", f"({{1-{state}}}) * v(vdd)"
         nodes = [("m1", f"xdt.xctl.{flop}.m1", one), ("s1", f"xdt.xctl.{flop}.s1", zero),
-                 ("q", output, one)]
+                 ("q", macro_node(output), one)]
         for suffix, node, target in nodes:
             lines.append(f"b{flop[1:]}{suffix:<2} 0 {node:<17} i = v(hold) * "
                          f"({target} - v({node})) / {PULL}")
@@ -89,23 +101,24 @@ def control():
     indent = "  " * (len(CASES) + 1)
     body = [f"alterparam {PARAMETERS[case]:<10} = ${case}" for case in CASES] + [
         "reset",
-        "save v(vdd) v(xdt.xctl.weq) v(xdt.iclk) v(xdt.xrep.rwl)",
+        "save v(vdd) " + " ".join(f"v({macro_node(path)})"
+                                  for path in ("xctl.weq", "iclk", "xrep.rwl")),
         f"foreach row {rows}",
         "  save v(xdt.wl$row)",
         "end",
         f"tran {STEP} {ns(STOP)}",
         "",
-        "let high = (v(xdt.iclk) gt half) + (v(xdt.xrep.rwl) gt half)",
+        f"let high = (v({macro_node('iclk')}) gt half) + (v({macro_node('xrep.rwl')}) gt half)",
         f"foreach row {rows}",
         "  let high = high + (v(xdt.wl$row) gt half)",
         "end",
         "let last_point = length(time) - 1",
         "let last_high  = abs(1e9 * vecmax(time * (high gt 0)))",
         "let case_ns    = abs(1e9 * vecmax((time - settle) * (time gt settle) * (high gt 0)))",
-        f"meas tran held_iclk find v(xdt.iclk) at={ns(HELD_AT)}",
+        f"meas tran held_iclk find v({macro_node('iclk')}) at={ns(HELD_AT)}",
         f"meas tran held_vdd  find v(vdd) at={ns(HELD_AT)}",
         "let iclk_held  = held_iclk gt held_vdd / 2",
-        "let weq_end    = v(xdt.xctl.weq)[last_point] gt half",
+        f"let weq_end    = v({macro_node('xctl.weq')})[last_point] gt half",
         "if (high[last_point] gt 0) | (iclk_held ne $iclk) | (weq_end ne $we)",
         "  let case_ns = 1e9 * span",
         "end",

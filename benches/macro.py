@@ -35,7 +35,8 @@ class MacroDie(runner.Die):
         if [port.upper() for port in top.ports] != [pin.upper() for pin in deck.MACRO_PINS]:
             raise MeasurementError(
                 f"draintimer ports {top.ports} differ from the bench's {deck.MACRO_PINS}")
-        return netlist.Scope(self.cells, [netlist.Instance("xdt", deck.macro_nodes(), "draintimer")])
+        macro = netlist.Instance("xdt", tuple(deck.macro_nodes()), "draintimer")
+        return netlist.Scope(self.cells, [macro])
 
     def circuit(self, at_trim):
         return deck.fixture()

@@ -16,8 +16,11 @@ class Instance:
     def renamed(self, rename, name=None):
         return Instance(name or self.name, tuple(rename(net) for net in self.nets), self.cell)
 
-    def line(self):
-        return " ".join([self.name, *self.nets, self.cell])
+    def line(self, per_line=16):
+        words = [*self.nets, self.cell]
+        parts = [" ".join(words[first:first + per_line])
+                 for first in range(0, len(words), per_line)]
+        return f"{self.name} " + "\n+ ".join(parts)
 
 
 @dataclass
@@ -185,7 +188,8 @@ class Scope:
             return outer.get(parts[0], prefix + parts[0])
         found = [item for item in instances if item.name.lower() == parts[0]]
         if len(found) != 1:
-            raise MeasurementError(f"{len(found)} instances named {parts[0]} under {prefix or 'top'}")
+            raise MeasurementError(
+                f"{len(found)} instances named {parts[0]} under {prefix or 'the top'}")
         instance = found[0]
         connected = ports_of(self.cells, instance)
         inner = {port.lower(): self._node([net.lower()], instances, prefix, outer)
@@ -295,3 +299,16 @@ def bench_nets(lines):
 def schematic_nets(schematic):
     # net labels of an xschem schematic, in lower case
     return {label.lower() for label in re.findall(r"\blab=([^\s}]+)", schematic)}
+
+
+def port_directions(cells, cell, directions):
+    # A port of a hand-written level is an output if a leaf drives it
+    # there, and an input otherwise. directions(leaf) gives pin -> dir.
+    level = subcircuit(cells, cell)
+    driven = set()
+    for instance in level.instances:
+        pins = directions(instance.cell)
+        for port, net in ports_of(cells, instance).items():
+            if pins.get(port) == "out":
+                driven.add(net.upper())
+    return {port.upper(): "out" if port.upper() in driven else "in" for port in level.ports}

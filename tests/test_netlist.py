@@ -236,3 +236,22 @@ def test_project_macro_slices():
     assert len(cells) == 2 * 16 + 2 * 14
     assert {instance.name for instance in instances} >= {"xctl", "xdec", "xrep", "xg3"}
     assert loads
+
+
+def test_port_directions_of_a_level():
+    pins = dict(PINS, dff={"D": "in", "CLK": "in", "R": "in", "Q": "out", "VDD": "inout",
+                           "VSS": "inout"})
+    found = netlist.port_directions(cells(), "control", pins.get)
+    assert found == {"CLK": "in", "EN": "in", "WE": "in", "DONE0": "in", "ICLK": "out",
+                     "PREB": "out", "WLEN": "out", "VDD": "in", "VSS": "in"}
+
+
+def test_port_directions_need_every_leaf():
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        netlist.port_directions(cells(), "absent", PINS.get)
+
+
+def test_long_instance_line_wraps():
+    nets = tuple(f"n{index}" for index in range(20))
+    assert netlist.Instance("xbig", nets, "cell").line() == (
+        "xbig " + " ".join(nets[:16]) + "\n+ " + " ".join(nets[16:]) + " cell")
