@@ -110,9 +110,9 @@ def netlist():
     lines += ["", "* input sources, 100 ps edges"] + stimulus.sources(high="{vdd}")
     lines += ["", "* cleared start state: ICLK and every flip-flop low, cells and",
               "* output latches at 0"] + start_state()
-    lines += ["", "* From the cleared state the plain Newton solve needs more than the",
-              "* default 100 iterations.",
-              f".option itl1={runner.DC_ITERATIONS} trtol={runner.TRTOL}"]
+    lines += ["", "* From the cleared state the operating point is found by gmin stepping",
+              "* at once, which converges where the plain Newton solve may not.",
+              f".option {runner.OPERATING_POINT} trtol={runner.TRTOL}"]
     lines += [""] + control(stimulus) + ["", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -18,16 +18,21 @@ ROOT    = Path(__file__).resolve().parent.parent
 SPICE   = ROOT / "spice"
 SYMBOLS = ROOT / "xschem"
 
-TRIM_VDD      = 1.80
-TRIM_TEMP     = 27.0
-TRTOL         = 0.5
-TSTEP         = "100p"
-DC_ITERATIONS = 500
-TAIL          = 0.1e-9
-SAVE_LINE     = 8
-FAR           = WORDS - 1
-NEAR          = 0
-ALL_ONES      = 2 ** DATA_BITS - 1
+TRIM_VDD  = 1.80
+TRIM_TEMP = 27.0
+TRTOL     = 0.5
+TSTEP     = "100p"
+TAIL      = 0.1e-9
+SAVE_LINE = 8
+FAR       = WORDS - 1
+NEAR      = 0
+ALL_ONES  = 2 ** DATA_BITS - 1
+
+# From the cleared state the plain Newton solve took 430 to 1,200
+# iterations, and where it was cut short the dynamic gmin stepping that
+# followed it failed. Started at once, gmin stepping converged in about
+# 220 iterations in every run tried.
+OPERATING_POINT = "noopiter"
 
 TEMP_LINE  = re.compile(r"^\.temp[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE   = re.compile(r"^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
@@ -403,10 +408,7 @@ class Die:
         lines += ["", "* input sources"] + stimulus.sources(high="{vdd}")
         lines += ["", "* cleared start state"]
         lines += initial_conditions(self.start_levels(stimulus.initial, latch), vdd)
-        # From the cleared state the plain Newton solve took about 430
-        # iterations at tt, past the default 100, and the dynamic gmin
-        # stepping that followed it failed.
-        lines += ["", f".option itl1={DC_ITERATIONS}"]
+        lines += ["", f".option {OPERATING_POINT}"]
         if accurate:
             lines.append(f".option trtol={TRTOL}")
         lines += [""] + control(vectors, self.stop_time(stimulus), table, self.probe(),
