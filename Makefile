@@ -9,7 +9,7 @@ PYTHON   ?= python3
 PYTHON_EXE ?= python3
 
 LEAVES := bitcell replica_cell precharge column_mux write_driver sense_amp \
-          trim_delay inverter nand2 nand3 nor2 wl_driver wl_header detector dff
+          trim_delay inverter nand2 nand3 nor2 wl_driver wl_header detector delay_cell dff
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

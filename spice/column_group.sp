@@ -25,13 +25,15 @@ xwd DL DLB D WEN VDD VSS write_driver
 cdl  DL  VSS 3f
 cdlb DLB VSS 3f
 
-* Sense enable, read cycles only. Two more inverters hold SAE back until
+* Sense enable, read cycles only. Four more inverters hold SAE back until
 * the mux pfets turn off, so the latch sees the split frozen on DL.
 xtrim RBL_DET DONE T0 T1 T2 VDD VSS trim_delay
 xsaeg DONE  RD    SAEB  VDD VSS nand2
 xsaed SAEB  SAED  VDD VSS inverter
 xsaee SAED  SAEE  VDD VSS inverter
-xsaei SAEE  SAE   VDD VSS inverter
+xsaef SAEE  SAEF  VDD VSS inverter
+xsaeh SAEF  SAEH  VDD VSS inverter
+xsaei SAEH  SAE   VDD VSS inverter
 xsa DL DLB SAE DOUT VDD VSS sense_amp
 
 .ends column_group

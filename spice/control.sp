@@ -135,26 +135,18 @@ cpreb PREB  VSS 12f
 
 xdm1  ICLK  DM1  VDD VSS inverter
 xdm2  DM1   DM2  VDD VSS inverter
-xdl1  DM2   DL1  VDD VSS inverter
-xdl2  DL1   DL2  VDD VSS inverter
-xdl3  DL2   DL3  VDD VSS inverter
+xdl1  DM2   DL1  VDD VSS delay_cell
+xdl2  DL1   DL2  VDD VSS delay_cell
+xdl3  DL2   DL3  VDD VSS delay_cell
 xdl4  DL3   DL4  VDD VSS inverter
 xdl5  DL4   DL5  VDD VSS inverter
 xdl6  DL5   DL6  VDD VSS inverter
 xdl7  DL6   DL7  VDD VSS inverter
 xdl8  DL7   DL8  VDD VSS inverter
 xdl9  DL8   DL9  VDD VSS inverter
-xdl10 DL9   DL10  VDD VSS inverter
-xdl11 DL10  DL11  VDD VSS inverter
-xdl12 DL11  DL12  VDD VSS inverter
-xdl13 DL12  DL13  VDD VSS inverter
-xdl14 DL13  DL14  VDD VSS inverter
-xdl15 DL14  DL15  VDD VSS inverter
-xdl16 DL15  DL16  VDD VSS inverter
-xdl17 DL16  DL17  VDD VSS inverter
-xdl18 DL17  DL18  VDD VSS inverter
-xdl19 DL18  DL19  VDD VSS inverter
-xdl20 DL19  DMD  VDD VSS inverter
+xdl10 DL9   DL10 VDD VSS inverter
+xdl11 DL10  DL11 VDD VSS inverter
+xdl12 DL11  DMD  VDD VSS inverter
 xdm3  DMD   VDD  DM3 VDD VSS nand2
 
 xwle1 DM3   WLEN  VDD VSS inverter
@@ -244,27 +236,11 @@ crd    RD   VSS  8f
 * ------------------------------------------------------------------
 * The extension must exceed twice the flip time at fs_hot.
 
-xext1  DONE0 E1   VDD VSS inverter
-xext2  E1    E2   VDD VSS inverter
-xext3  E2    E3   VDD VSS inverter
-xext4  E3    E4   VDD VSS inverter
-xext5  E4    E5   VDD VSS inverter
-xext6  E5    E6   VDD VSS inverter
-xext7  E6    E7   VDD VSS inverter
-xext8  E7    E8   VDD VSS inverter
-xext9  E8    E9   VDD VSS inverter
-xext10 E9    E10  VDD VSS inverter
-xext11 E10   E11  VDD VSS inverter
-xext12 E11   E12  VDD VSS inverter
-xext13 E12   E13  VDD VSS inverter
-xext14 E13   E14  VDD VSS inverter
-xext15 E14   E15  VDD VSS inverter
-xext16 E15   E16  VDD VSS inverter
-xext17 E16   E17  VDD VSS inverter
-xext18 E17   E18  VDD VSS inverter
-xext19 E18   E19  VDD VSS inverter
-xext20 E19   DEXT VDD VSS inverter
-xext21 DEXT  DEXTB VDD VSS inverter
+xext1  DONE0 E1   VDD VSS delay_cell
+xext2  E1    E2   VDD VSS delay_cell
+xext3  E2    E3   VDD VSS delay_cell
+xext4  E3    DEXT VDD VSS inverter
+xext5  DEXT  DEXTB VDD VSS inverter
 
 * CLS closes the wordlines and resets ICLK, two gates after DONE0 in a
 * read. It loads 17 drivers and two headers, so eight NAND2 drive it, and

@@ -32,22 +32,26 @@ xrd15  RBL RBLB VSS VDD VSS bitcell
 crbl  RBL  VSS 4.8f
 crblb RBLB VSS 4.8f
 
-* the rest of the wordline load, cells with bitlines held high
-xrl1   VDD VDD RWL VDD VSS bitcell
-xrl2   VDD VDD RWL VDD VSS bitcell
-xrl3   VDD VDD RWL VDD VSS bitcell
-xrl4   VDD VDD RWL VDD VSS bitcell
-xrl5   VDD VDD RWL VDD VSS bitcell
-xrl6   VDD VDD RWL VDD VSS bitcell
-xrl7   VDD VDD RWL VDD VSS bitcell
-xrl8   VDD VDD RWL VDD VSS bitcell
-xrl9   VDD VDD RWL VDD VSS bitcell
-xrl10  VDD VDD RWL VDD VSS bitcell
-xrl11  VDD VDD RWL VDD VSS bitcell
-xrl12  VDD VDD RWL VDD VSS bitcell
-xrl13  VDD VDD RWL VDD VSS bitcell
-xrl14  VDD VDD RWL VDD VSS bitcell
-xrl15  VDD VDD RWL VDD VSS bitcell
+* The rest of the wordline load. These cells share one precharged dummy
+* bitline pair, so they draw charge and not a steady current while RWL
+* is high.
+xrl1   DBL DBLB RWL VDD VSS bitcell
+xrl2   DBL DBLB RWL VDD VSS bitcell
+xrl3   DBL DBLB RWL VDD VSS bitcell
+xrl4   DBL DBLB RWL VDD VSS bitcell
+xrl5   DBL DBLB RWL VDD VSS bitcell
+xrl6   DBL DBLB RWL VDD VSS bitcell
+xrl7   DBL DBLB RWL VDD VSS bitcell
+xrl8   DBL DBLB RWL VDD VSS bitcell
+xrl9   DBL DBLB RWL VDD VSS bitcell
+xrl10  DBL DBLB RWL VDD VSS bitcell
+xrl11  DBL DBLB RWL VDD VSS bitcell
+xrl12  DBL DBLB RWL VDD VSS bitcell
+xrl13  DBL DBLB RWL VDD VSS bitcell
+xrl14  DBL DBLB RWL VDD VSS bitcell
+xrl15  DBL DBLB RWL VDD VSS bitcell
+
+xdpre  DBL DBLB PREB VDD precharge
 
 * replica data line behind an open mux, loaded like DL
 xrmx0 RBL  RBLB RDL RDLB VDD VSS VDD VSS column_mux
@@ -55,7 +59,7 @@ xrmx1 VDD  VDD  RDL RDLB VSS VDD VDD VSS column_mux
 xrmx2 VDD  VDD  RDL RDLB VSS VDD VDD VSS column_mux
 xrmx3 VDD  VDD  RDL RDLB VSS VDD VDD VSS column_mux
 xrpdl RDL  RDLB PREB VDD precharge
-xrwd  RDL  RDLB VSS VSS VDD VSS write_driver
+xrwr  RDL  RDLB VSS VSS VDD VSS write_driver
 xrsa  RDL  RDLB VSS RSAO VDD VSS sense_amp
 crdl  RDL  VSS 3f
 crdlb RDLB VSS 3f

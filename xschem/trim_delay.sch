@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 1900 100 0 1 {name=l40 lab=VSS}
 T {0.42/0.15: static code inverter, minimum size} 1820 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 280 0 0 {name=MS0_0
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -266,10 +266,10 @@ N 220 280 320 280 {lab=VDD}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l43 lab=VDD}
 N 220 310 220 340 {lab=N1}
 C {devices/lab_pin.sym} 220 340 0 1 {name=l44 lab=N1}
-T {1.0/0.15: low-resistance switch to the gate cap} 140 355 0 0 0.2 0.2 {}
+T {2.0/0.15: low-resistance switch, so the whole cap loads each step} 140 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 280 0 0 {name=MS1_0
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -289,10 +289,10 @@ N 640 280 740 280 {lab=VDD}
 C {devices/lab_pin.sym} 740 280 0 1 {name=l47 lab=VDD}
 N 640 310 640 340 {lab=N1}
 C {devices/lab_pin.sym} 640 340 0 1 {name=l48 lab=N1}
-T {1.0/0.15: low-resistance switch to the gate cap} 560 355 0 0 0.2 0.2 {}
+T {2.0/0.15: low-resistance switch, so the whole cap loads each step} 560 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 280 0 0 {name=MS1_1
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -312,10 +312,10 @@ N 1060 280 1160 280 {lab=VDD}
 C {devices/lab_pin.sym} 1160 280 0 1 {name=l51 lab=VDD}
 N 1060 310 1060 340 {lab=N1}
 C {devices/lab_pin.sym} 1060 340 0 1 {name=l52 lab=N1}
-T {1.0/0.15: low-resistance switch to the gate cap} 980 355 0 0 0.2 0.2 {}
+T {2.0/0.15: low-resistance switch, so the whole cap loads each step} 980 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 280 0 0 {name=MS2_0
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,10 +335,10 @@ N 1480 280 1580 280 {lab=VDD}
 C {devices/lab_pin.sym} 1580 280 0 1 {name=l55 lab=VDD}
 N 1480 310 1480 340 {lab=N1}
 C {devices/lab_pin.sym} 1480 340 0 1 {name=l56 lab=N1}
-T {1.0/0.15: low-resistance switch to the gate cap} 1400 355 0 0 0.2 0.2 {}
+T {2.0/0.15: low-resistance switch, so the whole cap loads each step} 1400 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 280 0 0 {name=MS2_1
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -358,10 +358,10 @@ N 1900 280 2000 280 {lab=VDD}
 C {devices/lab_pin.sym} 2000 280 0 1 {name=l59 lab=VDD}
 N 1900 310 1900 340 {lab=N1}
 C {devices/lab_pin.sym} 1900 340 0 1 {name=l60 lab=N1}
-T {1.0/0.15: low-resistance switch to the gate cap} 1820 355 0 0 0.2 0.2 {}
+T {2.0/0.15: low-resistance switch, so the whole cap loads each step} 1820 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 280 0 0 {name=MS2_2
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,10 +381,10 @@ N 2320 280 2420 280 {lab=VDD}
 C {devices/lab_pin.sym} 2420 280 0 1 {name=l63 lab=VDD}
 N 2320 310 2320 340 {lab=N1}
 C {devices/lab_pin.sym} 2320 340 0 1 {name=l64 lab=N1}
-T {1.0/0.15: low-resistance switch to the gate cap} 2240 355 0 0 0.2 0.2 {}
+T {2.0/0.15: low-resistance switch, so the whole cap loads each step} 2240 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 280 0 0 {name=MS2_3
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,7 +404,7 @@ N 2740 280 2840 280 {lab=VDD}
 C {devices/lab_pin.sym} 2840 280 0 1 {name=l67 lab=VDD}
 N 2740 310 2740 340 {lab=N1}
 C {devices/lab_pin.sym} 2740 340 0 1 {name=l68 lab=N1}
-T {1.0/0.15: low-resistance switch to the gate cap} 2660 355 0 0 0.2 0.2 {}
+T {2.0/0.15: low-resistance switch, so the whole cap loads each step} 2660 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MC0_0
 L=1.0
 W=6.0
@@ -568,7 +568,7 @@ C {devices/lab_pin.sym} 2740 580 0 1 {name=l96 lab=VSS}
 T {6.0/1.0: unit gate cap, bit 2 has 4} 2660 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 760 0 0 {name=MT0_0
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -588,10 +588,10 @@ N 220 760 320 760 {lab=VSS}
 C {devices/lab_pin.sym} 320 760 0 1 {name=l2003 lab=VSS}
 N 220 790 220 820 {lab=C0_0}
 C {devices/lab_pin.sym} 220 820 0 1 {name=l2004 lab=C0_0}
-T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 140 835 0 0 0.2 0.2 {}
+T {2.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 140 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=MT1_0
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -611,10 +611,10 @@ N 640 760 740 760 {lab=VSS}
 C {devices/lab_pin.sym} 740 760 0 1 {name=l2007 lab=VSS}
 N 640 790 640 820 {lab=C1_0}
 C {devices/lab_pin.sym} 640 820 0 1 {name=l2008 lab=C1_0}
-T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 560 835 0 0 0.2 0.2 {}
+T {2.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 560 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 760 0 0 {name=MT1_1
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -634,10 +634,10 @@ N 1060 760 1160 760 {lab=VSS}
 C {devices/lab_pin.sym} 1160 760 0 1 {name=l2011 lab=VSS}
 N 1060 790 1060 820 {lab=C1_1}
 C {devices/lab_pin.sym} 1060 820 0 1 {name=l2012 lab=C1_1}
-T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 980 835 0 0 0.2 0.2 {}
+T {2.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 980 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 760 0 0 {name=MT2_0
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -657,10 +657,10 @@ N 1480 760 1580 760 {lab=VSS}
 C {devices/lab_pin.sym} 1580 760 0 1 {name=l2015 lab=VSS}
 N 1480 790 1480 820 {lab=C2_0}
 C {devices/lab_pin.sym} 1480 820 0 1 {name=l2016 lab=C2_0}
-T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 1400 835 0 0 0.2 0.2 {}
+T {2.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 1400 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 760 0 0 {name=MT2_1
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -680,10 +680,10 @@ N 1900 760 2000 760 {lab=VSS}
 C {devices/lab_pin.sym} 2000 760 0 1 {name=l2019 lab=VSS}
 N 1900 790 1900 820 {lab=C2_1}
 C {devices/lab_pin.sym} 1900 820 0 1 {name=l2020 lab=C2_1}
-T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 1820 835 0 0 0.2 0.2 {}
+T {2.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 1820 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 760 0 0 {name=MT2_2
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -703,10 +703,10 @@ N 2320 760 2420 760 {lab=VSS}
 C {devices/lab_pin.sym} 2420 760 0 1 {name=l2023 lab=VSS}
 N 2320 790 2320 820 {lab=C2_2}
 C {devices/lab_pin.sym} 2320 820 0 1 {name=l2024 lab=C2_2}
-T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 2240 835 0 0 0.2 0.2 {}
+T {2.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 2240 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 760 0 0 {name=MT2_3
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -726,7 +726,7 @@ N 2740 760 2840 760 {lab=VSS}
 C {devices/lab_pin.sym} 2840 760 0 1 {name=l2027 lab=VSS}
 N 2740 790 2740 820 {lab=C2_3}
 C {devices/lab_pin.sym} 2740 820 0 1 {name=l2028 lab=C2_3}
-T {1.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 2660 835 0 0 0.2 0.2 {}
+T {2.0/0.15: nfet half of the switch, so weak-pfet corners keep their step} 2660 835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MI3P
 L=0.15
 W=1.68
