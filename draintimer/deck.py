@@ -33,8 +33,19 @@ def inverter(name, output, input_, supply, pwidth=0.84, nwidth=0.42):
             _nfet(f"xn{name}", output, input_, "0", nwidth)]
 
 
-def levels(folder="../spice"):
-    return [f".include {folder}/{level}.sp" for level in LEVELS]
+def drawn(netlist_text):
+    # levels that the sign-off netlist already holds, such as the
+    # extracted column group, so the hand-written copy is left out
+    found = set()
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in LEVELS:
+            found.add(words[1])
+    return found
+
+
+def levels(folder="../spice", skip=()):
+    return [f".include {folder}/{level}.sp" for level in LEVELS if level not in skip]
 
 
 # ------------------------------------------------------------------

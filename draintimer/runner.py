@@ -212,8 +212,10 @@ def initial_conditions(levels, vdd):
 # ------------------------------------------------------------------
 
 def design(leaf_netlist):
-    texts = [(SPICE / f"{level}.sp").read_text() for level in deck.LEVELS]
-    texts.append(Path(leaf_netlist).read_text())
+    cells = Path(leaf_netlist).read_text()
+    skip = deck.drawn(cells)
+    texts = [(SPICE / f"{level}.sp").read_text() for level in deck.LEVELS if level not in skip]
+    texts.append(cells)
     return netlist.library(*texts)
 
 
@@ -404,7 +406,8 @@ class Die:
         vectors = ["v(clk)", self.vector("iclk")] + self.outputs() + list(vectors)
         lines = [f"draintimer {name}", "", f".include {header}",
                  f".include {self.conditions.netlist}"]
-        lines += deck.levels(SPICE) + [""] + self.circuit(at_trim) + list(extra)
+        skip = deck.drawn(Path(self.conditions.netlist).read_text())
+        lines += deck.levels(SPICE, skip) + [""] + self.circuit(at_trim) + list(extra)
         lines += ["", "* input sources"] + stimulus.sources(high="{vdd}")
         lines += ["", "* cleared start state"]
         lines += initial_conditions(self.start_levels(stimulus.initial, latch), vdd)

@@ -656,11 +656,11 @@ set done_x [logic_tap sae_done -1 $rd_track 2]
 # draining straight down onto the unit's gate.
 
 set trim_units      {1 2 4}
-set trim_cap_w      2.0
+set trim_cap_w      6.0
 set trim_cap_l      1.0
-set trim_switch_w   1.0
-set trim_i1_p_w     0.84
-set trim_i1_n_w     0.42
+set trim_switch_w   2.0
+set trim_i1_p_w     1.68
+set trim_i1_n_w     0.84
 set trim_i2_p_w     0.84
 set trim_i2_n_w     0.42
 set trim_i3_p_w     1.68

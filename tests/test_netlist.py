@@ -255,3 +255,22 @@ def test_long_instance_line_wraps():
     nets = tuple(f"n{index}" for index in range(20))
     assert netlist.Instance("xbig", nets, "cell").line() == (
         "xbig " + " ".join(nets[:16]) + "\n+ " + " ".join(nets[16:]) + " cell")
+
+
+# ------------------------------------------------------------------
+# Levels held by the sign-off netlist
+# ------------------------------------------------------------------
+
+def test_drawn_level_is_left_out():
+    from draintimer import deck
+    cells = ".subckt inverter A Y VDD VSS\n.ends\n.subckt column_group BL0 BLB0\n.ends\n"
+    assert deck.drawn(cells) == {"column_group"}
+    included = deck.levels("spice", deck.drawn(cells))
+    assert not any("column_group" in line for line in included)
+    assert any("control" in line for line in included)
+
+
+def test_no_drawn_level_keeps_every_include():
+    from draintimer import deck
+    assert deck.drawn(".subckt inverter A Y VDD VSS\n.ends\n") == set()
+    assert len(deck.levels("spice")) == len(deck.LEVELS)
