@@ -37,7 +37,8 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 
 benches: benches/smoke.sp benches/input_window.sp benches/power_up.sp
 
-benches/smoke.sp: benches/gen_smoke.py draintimer/deck.py draintimer/stimulus.py
+benches/smoke.sp: benches/gen_smoke.py draintimer/deck.py draintimer/stimulus.py draintimer/runner.py \
+                  draintimer/netlist.py signoff/draintimer.toml $(wildcard spice/*.sp)
 	$(PYTHON) benches/gen_smoke.py
 
 benches/input_window.sp: benches/gen_input_window.py draintimer/deck.py

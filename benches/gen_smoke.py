@@ -17,7 +17,9 @@ TRIM   = 7
 SETUP  = 0.5e-9
 HOLD   = 0.1e-9
 MARGIN = 0.2e-9
-SPICE  = Path(__file__).resolve().parent.parent / "spice"
+ROOT   = Path(__file__).resolve().parent.parent
+SPICE  = ROOT / "spice"
+CONFIG = ROOT / "signoff" / "draintimer.toml"
 
 # Words 0 and 4 share column 0 of every group, as do 59 and 63. Reading
 # word 0 and then writing word 4 with opposite data is the case where a
@@ -48,6 +50,8 @@ def start_state():
     held = {cell(row, column): 0 for row in range(ROWS) for column in range(COLUMNS)}
     state = runner.cleared_state(found, held, 0, "xdt.")
     runner.check_start_nodes(state, found)
+    drawn = deck.drawn_in(CONFIG)
+    state = runner.flat_names(state, [path for path, _ in leaves(cells, [top], drawn)])
     return runner.initial_conditions(state, "{vdd}")
 
 

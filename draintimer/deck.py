@@ -2,6 +2,8 @@
 # deck.py    bench fixture around the macro for ngspice decks
 # ------------------------------------------------------------------
 
+import tomllib
+
 from draintimer.stimulus import ADDRESS_BITS, DATA_BITS, PINS, TRIM_BITS
 
 MACRO_PINS = (["CLK", "EN", "WE"]
@@ -42,6 +44,28 @@ def drawn(netlist_text):
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in LEVELS:
             found.add(words[1])
     return found
+
+
+def drawn_in(config):
+    # levels that a sign-off configuration gives a layout, so that its
+    # deck benches simulate them extracted
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return {cell["name"] for cell in cells if cell.get("layout") and cell["name"] in LEVELS}
+
+
+def without_levels(netlist_text):
+    # the sign-off netlist with the drawn levels' subcircuits taken out
+    kept, inside = [], False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in LEVELS:
+            inside = True
+        if not inside:
+            kept.append(line)
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+    return "\n".join(kept) + "\n"
 
 
 def levels(folder="../spice", skip=()):

@@ -41,7 +41,8 @@ PRINTED    = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
-OP_FAILURE = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+OP_FAILURE = re.compile(r"(gmin|source) stepping failed|IC on non-existent node \S+",
+                        re.IGNORECASE)
 
 
 class SimulationError(MeasurementError):
@@ -211,12 +212,30 @@ def initial_conditions(levels, vdd):
 # Design read from the netlists
 # ------------------------------------------------------------------
 
-def design(leaf_netlist):
+def design(leaf_netlist, schematic=False):
+    # the circuit as simulated, with a drawn level taken from the sign-off
+    # netlist; or, with schematic=True, every level as hand-written, from
+    # which the start state is found
     cells = Path(leaf_netlist).read_text()
-    skip = deck.drawn(cells)
+    skip = set() if schematic else deck.drawn(cells)
+    if schematic:
+        cells = deck.without_levels(cells)
     texts = [(SPICE / f"{level}.sp").read_text() for level in deck.LEVELS if level not in skip]
     texts.append(cells)
     return netlist.library(*texts)
+
+
+def flat_names(levels, drawn_paths):
+    # An extracted level is flat: the node q of its instance xsa is the
+    # net xsa_q of the drawn cell. levels maps schematic node paths.
+    renamed = {}
+    for node, level in levels.items():
+        for path in drawn_paths:
+            if node.startswith(path + "."):
+                node = path + "." + node[len(path) + 1:].replace(".", "_")
+                break
+        renamed[node] = level
+    return renamed
 
 
 def directions(cell):
@@ -316,6 +335,8 @@ class Die:
         self.search_header.write_text(
             header_at(conditions.header.read_text(), TRIM_VDD, TRIM_TEMP))
         self.cells = design(conditions.netlist)
+        self.drawn = deck.drawn(Path(conditions.netlist).read_text())
+        self.schematic = design(conditions.netlist, schematic=True)
         self.scope = self.make_scope()
         self.draws = {}
 
@@ -372,10 +393,13 @@ class Die:
                     address = row * MUX + column % MUX
                     held[self.prefix + self.cell_path(row, column)] = \
                         (memory.get(address, 0) >> (column // MUX)) & 1
-        leaves = self.scope.leaves(START_CELLS)
+        # found on the hand-written levels, then named as simulated
+        instances, prefix = self.scope.instances, self.scope.prefix
+        leaves = netlist.leaves(self.schematic, instances, START_CELLS, prefix)
         levels = cleared_state(leaves, held, latch, self.prefix)
         check_start_nodes(levels, leaves)
-        return levels
+        drawn = [path for path, cell in netlist.leaves(self.schematic, instances, self.drawn, prefix)]
+        return flat_names(levels, drawn)
 
     # ------------------------------------------------------------------
     # Runs

@@ -274,3 +274,29 @@ def test_no_drawn_level_keeps_every_include():
     from draintimer import deck
     assert deck.drawn(".subckt inverter A Y VDD VSS\n.ends\n") == set()
     assert len(deck.levels("spice")) == len(deck.LEVELS)
+
+
+def test_flat_names_follow_the_extracted_level_only():
+    from draintimer import runner
+    levels = {"xdt.xg0.xsa.q": 0, "xdt.xg0.xsa.qb": 1, "xdt.xg10.xsa.q": 1, "xdt.xctl.xfen.s1": 1}
+    renamed = runner.flat_names(levels, ["xdt.xg0"])
+    assert renamed == {"xdt.xg0.xsa_q": 0, "xdt.xg0.xsa_qb": 1, "xdt.xg10.xsa.q": 1,
+                       "xdt.xctl.xfen.s1": 1}
+
+
+def test_without_levels_drops_only_the_drawn_subcircuit():
+    from draintimer import deck
+    text = ".subckt column_group A B\nX0 A B VDD VDD pfet\n.ends column_group\n" \
+           ".subckt nand2 A B Y VDD VSS\n.ends\n"
+    kept = deck.without_levels(text)
+    assert "column_group" not in kept and ".subckt nand2" in kept
+    assert deck.drawn(text) == {"column_group"}
+
+
+def test_a_missing_start_node_fails_the_run():
+    import pytest
+    from draintimer import runner
+    from draintimer.errors import MeasurementError
+    log = "Warning : IC on non-existent node - xdt.xg0.xsa.q, ignored\n"
+    with pytest.raises(Exception):
+        runner.check_operating_point(log, "run")
