@@ -92,6 +92,8 @@ check: netlist benches layout test
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
+	echo "---- CPU time of each bench ----"; \
+	$(PYTHON) benches/cpu_report.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:

@@ -87,4 +87,7 @@ cdone  done  0 5f
 .meas tran t_rise trig v(xdut.sae) val={vdd/2} td=22n rise=1 targ v(dout) val={vdd/2} td=22n rise=1
 .meas tran sae_to_dout_ns param='max(t_fall, t_rise) * 1e9'
 
+* prints the analysis CPU time, for the CI record
+.option acct
+
 .end

@@ -117,7 +117,8 @@ def netlist():
             name = f"q{index}_{pin.lower()}"
             lines.append(f"meas tran {name} find v({q[pin]}) at={edge + 4e-9:.4e}")
             lines.append(f"let errors = errors + (({name} gt half) ne {window_value(pin, index)})")
-    lines += ["print errors", ".endc", "", ".end"]
+    lines += ["print errors", "", "* analysis CPU time, for the CI record", "rusage time", ".endc",
+              "", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -100,6 +100,7 @@ def control():
     rows = " ".join(str(row) for row in range(ROWS))
     indent = "  " * (len(CASES) + 1)
     body = [f"alterparam {PARAMETERS[case]:<10} = ${case}" for case in CASES] + [
+        "rusage time",
         "reset",
         "save v(vdd) " + " ".join(f"v({macro_node(path)})"
                                   for path in ("xctl.weq", "iclk", "xrep.rwl")),
@@ -150,6 +151,10 @@ def control():
     ] + ends + [
         "",
         "print clear_ns",
+        "",
+        "* analysis CPU time of the last case, for the CI record; each",
+        "* reset starts the count again, so every case prints its own",
+        "rusage time",
         ".endc",
     ]
 

@@ -91,7 +91,7 @@ def control(stimulus):
             lines += [f"meas tran {name}_one find v({node}.{one}) at={at:.6e}",
                       f"meas tran {name}_zero find v({node}.{zero}) at={at:.6e}",
                       f"let errors = errors + ((({name}_one gt high) * ({name}_zero lt low)) eq 0)"]
-    lines += ["print errors", ".endc"]
+    lines += ["print errors", "", "* analysis CPU time, for the CI record", "rusage time", ".endc"]
     return lines
 
 

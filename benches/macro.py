@@ -14,6 +14,7 @@ from draintimer.errors import MeasurementError
 from draintimer.runner import ALL_ONES, FAR, NEAR
 from draintimer.stimulus import (COLUMNS, DATA_BITS, MUX, ROWS, WORDS, Cycle, Stimulus, cell_of,
                                  checkerboard)
+from split import SliceDie
 
 PERIOD = 10e-9
 SETUP  = 0.5e-9
@@ -51,6 +52,17 @@ class MacroDie(runner.Die):
     def cell_path(self, row, column):
         return f"xarr.xc{row}_{column}"
 
+    def trim(self):
+        # The search runs on the column slice of the same netlist, at the
+        # same corner: it simulates about a quarter of the macro's devices,
+        # they read the same far-row cells through the same control,
+        # decoder, replica and column groups. Its runs join this die's
+        # check that every run saw one mismatch draw.
+        die = SliceDie(self.conditions)
+        code = die.trim()
+        self.draws.update(die.draws)
+        return code
+
     def wordline(self, address):
         return self.vector(f"wl{address // MUX}")
 
@@ -74,6 +86,12 @@ ACCESS_CYCLES = [Cycle(True, FAR, ALL_ONES), Cycle(True, NEAR, 0),
                  Cycle(True, FAR, ALL_ONES)]
 READS  = [2, 3, 5]
 WRITES = [4, 6]
+
+# At the slowest code only the far word's read access is timed: one read
+# of each bit, each flipping DOUT.
+CODE7_CYCLES = [Cycle(True, FAR, ALL_ONES), Cycle(False, FAR),
+                Cycle(True, FAR, 0), Cycle(False, FAR)]
+CODE7_READS  = [1, 3]
 
 DATASHEET_EDGES = [("iclk_rise", "iclk", "rise"), ("preb_rise", "preb", "rise"),
                    ("rwl_rise", "xrep.rwl", "rise"), ("wl_rise", "wl", "rise"),
@@ -149,13 +167,15 @@ def access(die):
              copy.line()]
 
     figures = {}
-    for name, used in (("access", code), ("access_code7", search.TOP_CODE)):
-        run = die.simulate(name, ACCESS_CYCLES, used, vectors, extra=extra)
+    runs = (("access", code, ACCESS_CYCLES, READS),
+            ("access_code7", search.TOP_CODE, CODE7_CYCLES, CODE7_READS))
+    for name, used, cycles, reads in runs:
+        run = die.simulate(name, cycles, used, vectors, extra=extra)
         if die.errors(run):
             raise MeasurementError(f"{name} run at code {used} read or held wrong data")
         edges = run.stimulus.edges()
         times = [measure.access_time(run.wave, "v(clk)", die.outputs(), edges[index], run.vdd)
-                 for index in READS if ACCESS_CYCLES[index].address == FAR]
+                 for index in reads if cycles[index].address == FAR]
         figures[f"{name}_ns"] = 1e9 * measure.worst(times, smallest=False)
         if name == "access":
             flips = [measure.flip_time(run.wave, wordline, q, qb, run.vdd, edges[index])
@@ -229,12 +249,15 @@ def pattern(die):
 
 def power(die):
     code = die.trim()
-    # alternating writes and reads of changing data over four words
+    # alternating writes and reads of changing data over four words: each
+    # word is written and read with 0101 over the cleared zeros, then
+    # with 1010, which flips all four of its cells; the average runs over
+    # the last 12 of the 16 cycles
     words = [NEAR, 21, 42, FAR]
     cycles = []
-    for index in range(16):
+    for index in range(8):
         address = words[index % 4]
-        data = 0x5 if index % 8 < 4 else 0xA
+        data = 0x5 if index < 4 else 0xA
         cycles += [Cycle(True, address, data), Cycle(False, address)]
     settle = 4
     run = die.simulate("power", cycles, code, [SUPPLY])

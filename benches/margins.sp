@@ -129,6 +129,9 @@ else
     end
   end
 end
+
+* analysis CPU time, for the CI record
+rusage time
 .endc
 
 .end

@@ -107,6 +107,9 @@ else
   let offset_mv = 1000 * (low + high) / 2
   print offset_mv
 end
+
+* analysis CPU time, for the CI record
+rusage time
 .endc
 
 .end

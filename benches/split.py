@@ -11,20 +11,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from draintimer import deck, measure, netlist, runner
 from draintimer.errors import MeasurementError
-from draintimer.runner import ALL_ONES, FAR, NEAR
-from draintimer.stimulus import DATA_BITS, WORDS, Cycle, Stimulus, cell_of
+from draintimer.runner import ALL_ONES, FAR, FAR_ZERO
+from draintimer.stimulus import DATA_BITS, Cycle, Stimulus, cell_of
 
-PERIOD     = 6e-9
+PERIOD     = 8e-9
 FIRST_EDGE = 1e-9
 SAMPLE     = 4e-9
 GROUP      = DATA_BITS - 1
 FAR_CELL   = cell_of(FAR, GROUP)
-NEAR_CELL  = cell_of(NEAR, GROUP)
+ZERO_CELL  = cell_of(FAR_ZERO, GROUP)
 CELL_NAME  = re.compile(r"xc(\d+)_(\d+)", re.IGNORECASE)
 
 # Inputs change 2 ns after each edge. DOUT and the cells are sampled at
 # the 4.0 ns read access limit after each edge, and a run stops just
-# after its last sample.
+# after its last sample. The period is 8 ns, not the 10 ns of the
+# specification, to shorten the runs: after a write at ss_cold the ICLK
+# reset (CLS) lets go 6.8 ns after the edge, so a 6 ns period lost the
+# read that followed.
 
 
 # ------------------------------------------------------------------
@@ -33,14 +36,14 @@ CELL_NAME  = re.compile(r"xc(\d+)_(\d+)", re.IGNORECASE)
 # The slice is the macro with most of its array left out. Every other
 # instance line of the draintimer subcircuit is taken as written, so a
 # change of ports in spice/ needs no change here. Of the array it keeps
-# its wire loads, every cell of the two columns that the near and far
-# words use in the measured group, and the near and far rows in every
-# other column, so the wordlines that rise carry all their cells and
-# the other groups read real data. The other 14 cells of those columns
-# are left out, so their bitlines lack the cells' junctions.
+# its wire loads, every cell of the two columns of the far row's words
+# 63 and 60 in the measured group, and the far row in every other
+# column, so the wordline that rises carries all its cells and the
+# other groups read real data. The other 14 cells of those columns are
+# left out, so their bitlines lack the cells' junctions.
 
 def present(row, column):
-    return column in (FAR_CELL[1], NEAR_CELL[1]) or row in (FAR_CELL[0], NEAR_CELL[0])
+    return column in (FAR_CELL[1], ZERO_CELL[1]) or row == FAR_CELL[0]
 
 
 def column_slice(cells, fixture):
@@ -98,38 +101,53 @@ class SliceDie(runner.Die):
 # ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
-# The far cell starts opposite to the value under test and is written
-# in the first cycle, then read twice. The other 15 cells of its column
-# and the output latch hold the opposite value, so the first read must
-# flip DOUT against the full leakage of its column.
+# One run measures both bits in the far row. Word 63 starts at 0 in a
+# column of zeros, is written with 1 and read twice; word 60 holds 0
+# from the start state in a column of ones and is read once after. Each
+# first read flips DOUT, and each column's other 15 cells hold the
+# opposite bit, so every read works against its column's full leakage.
+
+MEASURE_CYCLES = [Cycle(True, FAR, ALL_ONES), Cycle(False, FAR), Cycle(False, FAR),
+                  Cycle(False, FAR_ZERO)]
+MEASURED = {1: (FAR_CELL, (1, 2)), 0: (ZERO_CELL, (3,))}
+WRITE    = 0
+
+
+def measure_background():
+    # as the search leaves it, but with word 63 at 0 before its write
+    held = runner.search_background()
+    del held[FAR]
+    return held
+
 
 def split(die):
     code = die.trim()
-    q, qb = die.cell_vectors(*FAR_CELL)
     wordline = die.vector(f"wl{FAR_CELL[0]}")
     dl, dlb, sae = (die.vector(f"xg{GROUP}.{name}") for name in ("dl", "dlb", "sae"))
-    splits, ratios = {}, []
-    for bit in (1, 0):
-        background = {address: ALL_ONES * (1 - bit) for address in range(WORDS)}
-        cycles = [Cycle(True, FAR, ALL_ONES * bit), Cycle(False, FAR), Cycle(False, FAR)]
-        run = die.simulate(f"measure_{bit}", cycles, code, [dl, dlb, sae, wordline, q, qb],
-                           initial=background, latch=ALL_ONES * (1 - bit))
-        edges = run.stimulus.edges()
+    cells = {bit: die.cell_vectors(*cell) for bit, (cell, _) in MEASURED.items()}
+    vectors = [dl, dlb, sae, wordline] + [node for pair in cells.values() for node in pair]
+    run = die.simulate("measure", MEASURE_CYCLES, code, vectors, initial=measure_background(),
+                       latch=0)
+    edges = run.stimulus.edges()
+    splits, found = {}, {}
+    for bit, (cell, reads) in MEASURED.items():
         high, low = (dl, dlb) if bit else (dlb, dl)
-        values = [measure.split_at(run.wave, sae, high, low, run.vdd, after=edges[index])
-                  for index in (1, 2)]
-        if die.errors(run):
-            raise MeasurementError(
-                f"far cell holding {bit} read or held wrong data at code {code}, "
-                f"splits {', '.join(f'{1e3 * value:.1f}' for value in values)} mV")
-        splits[bit] = measure.worst(values)
-        ratios.append(measure.write_pulse_ratio(run.wave, wordline, q, qb, edges[0], run.vdd))
+        found[bit] = [measure.split_at(run.wave, sae, high, low, run.vdd, after=edges[index])
+                      for index in reads]
+        splits[bit] = measure.worst(found[bit])
+    q, qb = cells[1]
+    ratio = measure.write_pulse_ratio(run.wave, wordline, q, qb, edges[WRITE], run.vdd)
+    if die.errors(run):
+        raise MeasurementError(
+            f"a far-row cell read or held wrong data at code {code}, splits "
+            + "; ".join(f"holding {bit}: " + ", ".join(f"{1e3 * value:.1f}" for value in values)
+                        for bit, values in found.items()) + " mV")
 
     die.check_draws()
     print(f"dv_one_mv = {1e3 * splits[1]:.6f}")
     print(f"dv_zero_mv = {1e3 * splits[0]:.6f}")
     print(f"dv_mv = {1e3 * measure.worst(splits.values()):.6f}")
-    print(f"write_pulse_ratio = {measure.worst(ratios):.6f}")
+    print(f"write_pulse_ratio = {ratio:.6f}")
 
 
 def main():

@@ -153,3 +153,17 @@ SAE now passes four more inverters after its gate, so it rises as the mux pfets
 turn off and freeze the split on the data lines, and the wordline
 leads by the rest. The split at SAE is then the split that the latch
 resolves.
+
+11 Read lost after a write in the split bench at ss_cold
+--------------------------------------------------------
+
+With the split bench's clock at 6 ns, the read that followed a write
+at ss_cold never started: ICLK did not rise at its edge. After a
+write, CLS holds the ICLK flip-flop in reset until the write
+extension lets go, which comes after the precharge has recharged the
+replica bitline and DONE of group 0 has fallen through the trim delay
+and the three long-channel delay cells. In a `signoff sim` run of the
+split bench at ss_cold (sample 1, schematic) CLS fell 6.8 ns after the
+write's edge, 0.8 ns after the next edge. The macro's own cycle is
+10 ns, so the circuit was left as it is, and the split bench now runs
+at 8 ns.

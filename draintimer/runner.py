@@ -25,6 +25,7 @@ TSTEP     = "100p"
 TAIL      = 0.1e-9
 SAVE_LINE = 8
 FAR       = WORDS - 1
+FAR_ZERO  = WORDS - 4
 NEAR      = 0
 ALL_ONES  = 2 ** DATA_BITS - 1
 
@@ -310,18 +311,23 @@ class Run:
         return printed(self.log, name)
 
 
+# The search reads the far row from the start state: word 63 holding 1
+# and then word 60 holding 0. Both sit in the far row, in the farthest
+# group, on a column whose other cells hold the opposite bit, so each
+# read flips DOUT against its column's full leakage. The near word,
+# whose wordline rises first, is not searched, and the search writes
+# nothing: the write is checked by each bench's own run at the stored
+# code.
+
 def search_background():
-    # Each searched cell starts opposite to its first write, and the other
-    # cells of its column opposite to its first read.
-    far_offset, near_offset = FAR % MUX, NEAR % MUX
-    return {address: ALL_ONES if address % MUX == near_offset else 0
-            for address in range(WORDS) if address % MUX in (far_offset, near_offset)}
+    # words 63 and 60 hold 1 and 0; the rest of word 60's column holds
+    # 1, and word 63's column is left at 0
+    held = {address: ALL_ONES for address in range(WORDS) if address % MUX == FAR_ZERO % MUX}
+    held.update({FAR: ALL_ONES, FAR_ZERO: 0})
+    return held
 
 
-SEARCH_CYCLES = [Cycle(True, FAR, ALL_ONES), Cycle(True, NEAR, 0),
-                 Cycle(False, FAR), Cycle(False, NEAR),
-                 Cycle(True, FAR, 0), Cycle(True, NEAR, ALL_ONES),
-                 Cycle(False, FAR), Cycle(False, NEAR)]
+SEARCH_CYCLES = [Cycle(False, FAR), Cycle(False, FAR_ZERO)]
 
 
 class Die:

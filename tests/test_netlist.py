@@ -194,8 +194,9 @@ def test_slice_takes_macro_lines_with_bench_names():
 def test_slice_keeps_tested_columns_and_accessed_rows():
     lines, loads = slice_lines()
     kept = {line.split()[0] for line in lines if line.endswith(" bitcell")}
-    # column 0 keeps only row 0, columns 12 and 15 keep every row
-    assert kept == {"xc0_0", "xc1_12", "xc15_15", "xc1_15"}
+    # column 0 keeps only the far row 15, which it lacks here; columns
+    # 12 and 15 keep every row
+    assert kept == {"xc1_12", "xc15_15", "xc1_15"}
     assert "xc15_15 bl15 blb15 wl15 vdd 0 bitcell" in lines
 
 
@@ -232,8 +233,8 @@ def test_project_macro_slices():
     levels = [(ROOT / "spice" / f"{level}.sp").read_text() for level in deck.LEVELS]
     instances, loads = split.column_slice(netlist.library(*levels), FIXTURE)
     cells = [instance for instance in instances if instance.cell == "bitcell"]
-    # two full columns of 16 and the near and far rows of the other 14
-    assert len(cells) == 2 * 16 + 2 * 14
+    # two full columns of 16 and the far row of the other 14
+    assert len(cells) == 2 * 16 + 14
     assert {instance.name for instance in instances} >= {"xctl", "xdec", "xrep", "xg3"}
     assert loads
 

@@ -161,12 +161,17 @@ def test_initial_conditions_in_volts():
 
 def test_search_background_is_opposite_to_first_access():
     background = search_background()
-    # far word 63 is first written with ones, near word 0 with zeros
-    assert background[63] == 0 and background[0] == 15
-    # the rest of their columns: opposite to the first read
-    assert all(background[address] == 0 for address in range(3, 64, 4))
-    assert all(background[address] == 15 for address in range(0, 64, 4))
-    assert 1 not in background and 62 not in background
+    # word 63 holds 1 in a column of zeros, word 60 holds 0 in a column of ones
+    assert background[63] == 15 and background[60] == 0
+    assert all(background[address] == 15 for address in range(0, 60, 4))
+    assert all(address % 4 == 0 for address in background if address != 63)
+    assert 59 not in background and 62 not in background and 1 not in background
+
+
+def test_search_reads_the_far_row_holding_each_bit():
+    from draintimer.runner import SEARCH_CYCLES
+    assert not any(cycle.write for cycle in SEARCH_CYCLES)
+    assert [cycle.address for cycle in SEARCH_CYCLES] == [63, 60]
 
 
 def test_latch_bit_of_each_group():
