@@ -207,7 +207,7 @@ def pattern(die):
         frequency = float(params["freq_mhz"]) * 1e6
         inverse = int(float(params["inverse"]))
         step = f"{float(params['step_ps']):g}p" if "step_ps" in params else runner.TSTEP
-        ends = int(params.get("words", WORDS // 2))
+        ends = int(float(params.get("words", WORDS // 2)))
     except (KeyError, ValueError) as error:
         raise MeasurementError(f"pattern needs freq_mhz and inverse: {error}") from error
     if inverse not in (0, 1):

@@ -232,7 +232,8 @@ def document(corners, samples, results, fits, rows, run_note, jobs):
         f"{SIGMAS}-sigma point must therefore lie at or below code {HIGHEST}. Each sample "
         f"is one mismatch draw of the split bench on the column slice (schematic "
         f"transistors, the kit's statistical models), whose trim search runs at the "
-        f"corner's process and the sample's mismatch but at 1.80 V and 27 C.")
+        f"corner's process and the sample's mismatch but at 1.80 V and 27 C, and reads "
+        f"the far row's word 63 holding 1 and word 60 holding 0.")
     if not full:
         lines += paragraph(
             f"This record covers {samples} samples at {', '.join(corners)} only. The full "
@@ -241,8 +242,8 @@ def document(corners, samples, results, fits, rows, run_note, jobs):
     lines += ["2 Fit", "-----", ""]
     lines += paragraph(
         "The fit at each corner is given in the following table. The smallest split is "
-        "the lowest dv_mv of the corner's samples, each at its stored code with the far "
-        "cell holding the worse of 1 and 0.")
+        "the lowest dv_mv of the corner's samples, each at its stored code and the worse "
+        "of word 63 holding 1 and word 60 holding 0.")
     table = []
     for corner in corners:
         result = fits[corner]

@@ -56,8 +56,10 @@ The cases are listed in the following table.
      - rejected
      - The column_group configuration was said to need a locked
        limits file of its own name.
-     - None is needed. That configuration is not built yet.
-     - Pending with the drawn column_group.
+     - None is needed; signoff notes that the configuration's limits
+       are its own.
+     - signoff/column_group.toml, of kind analog, with the five locked
+       corners and its own sense_time row.
    * - L1
      - high
      - A write left ICLK set, because the reset came from a gated SAE.
@@ -74,8 +76,8 @@ The cases are listed in the following table.
      - The skewed corners sat at their mild temperatures, and the
        kit's sf and fs sections are the reverse of their comments.
      - The locked corners fs_hot and sf_cold are used.
-     - Locked rows at those corners. The crossing runs (fs at -40 C,
-       sf at 105 C and the others of the plan) have not been run yet.
+     - Locked rows at those corners, and the crossings record (fs at
+       -40 C, sf at 105 C and the others of the plan).
    * - L4
      - medium
      - A search of function alone never used a code above 1.
@@ -93,26 +95,18 @@ The cases are listed in the following table.
      - high
      - A 1.1 ns wordline-to-SAE path discharged the bitline fully at
        every code.
-     - RWL starts at ICLK and leads the decoded wordline by the dummy
-       decode path, and the code steps are delays of known picoseconds.
-       The code-0 split is still open. To hold 100 mV at the stored
-       code in every sample, two inverters were added behind the
-       replica detector (see the design failures), and code 0 now
-       splits about 160 mV in the slice and 230 mV in the whole macro
-       at tt, far above the 0 to 50 mV that the plan aims at.
-     - split and access at every corner. bl_split is not met yet. One
-       ss_cold sample split 86 mV, and one sf_cold sample read its far
-       cell wrong, both at the stored code 1 (CI run of 2026-12-25).
+     - Replaced in the second round (R1 and R3 below): RWL comes from
+       a tap of the dummy decode path, the inverters once added behind
+       the detector are gone, and SAE rises as the mux isolates the
+       data lines, so code 0 splits near the sense amplifier's offset.
+     - split and access at every corner (CI).
    * - B2
      - high
      - A weak cell at ss_cold split 85 mV at code 1, and every sample
        chose one code.
-     - Each code step now adds 64 to 106 ps at tt (3.0/1.0 um unit
-       capacitors). This case is still open, because every sample run
-       so far stops the search at code 0, so the first passing codes
-       cannot size the range.
-     - bl_split. The make target that records every sample's first
-       passing code is not built yet (pending as trim_range).
+     - The unit capacitors are now 6.0 um with transmission gate
+       switches, and samples stop the search at codes 0 and 1 (R3).
+     - bl_split and the first_code rows (CI); the trim range record.
    * - B3
      - high
      - An input pair sized from the bare matching constant gave 13.7 mV
@@ -123,8 +117,8 @@ The cases are listed in the following table.
      - high
      - The search inside the pattern bench pushed the run past a
        30-minute time-out.
-     - The search stops at the first passing code, and the pattern
-       bench sets minutes = 45.
+     - The search stops at the first passing code and now runs on the
+       column slice, and the pattern bench sets minutes = 45.
      - The pattern run times in the CI record.
    * - B5
      - medium
@@ -137,7 +131,7 @@ The cases are listed in the following table.
      - A 3.0 um pitch fits a logic-rule cell only with shared p
        diffusion.
      - Wire loads use a 3.3 um column pitch.
-     - The drawn column_group's width, when it is drawn.
+     - The drawn column_group, 13.2 um wide (signoff/column_group.toml).
    * - S1
      - high
      - With no setup or hold given and every bench holding inputs for
@@ -157,8 +151,121 @@ The cases are listed in the following table.
      - A split bench of cells, column group and replica only, with WL
        and RWL driven by the bench, leaves out the decode path that
        sets the split.
-     - The slice holds the real control (ICLK, dummy decode path,
-       column select), row decoder, replica column, one full column
-       group and its four columns of 16 cells, with equivalent loads
-       for the parts of the macro that it leaves out.
+     - The slice is the macro's own netlist with most of the array
+       left out: the real control (ICLK, dummy decode path, column
+       select), row decoder, replica column and all four column
+       groups, every cell of the two columns of words 63 and 60 in
+       group 3, the far row in every other column, and the array's
+       wire loads.
      - split at every corner and sample.
+
+3 Second round
+--------------
+
+The second review read the first whole-macro circuit and re-ran its
+split and access benches (the specification's design review, second
+round). Its nine cases, R1 to R9, are kept in the following table with
+the circuit or bench change made for each and the run that covers it.
+Figures marked CI come from the CI run named in the README's results,
+on the schematic array with the extracted column group in the access
+bench, and on the schematic elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 38 26
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The replica did not replicate: RWL rose from ICLK before the
+       precharge let go, and RBL_DET fired before the wordline rose,
+       so the window from wordline to SAE was the difference of two
+       long gate chains (86 mV in ss_cold sample 3).
+     - RWLEN is tapped from the first stage of the dummy decode path
+       and drives a NAND3, a header and a wordline driver like a
+       decoded row, loaded by 15 access gates on a precharged dummy
+       bitline pair and the wordline wire. The replica bitline holds
+       one replica cell, 15 idle cells and the bitline wire, and its
+       data line runs through an open mux and three closed ones to a
+       precharge, a write driver and a sense amplifier, like DL. The
+       detector (pfet 3.36 um, nfet 6.72 um) trips below mid-supply.
+       The two inverters once added behind the detector are gone.
+     - access prints rwl_to_sae_ns, replica_ns and replica_share at
+       every corner, judged by the replica_share row (at least a
+       third). That row is not met at every corner; see
+       signoff/pending.
+   * - R2
+     - SAE did not close the wordline, and the precharge returned
+       before the wordline fell.
+     - DONE of group 0 drops the column select through one NAND2 and
+       raises CLS through two; CLS turns on each driver's close nfet
+       and turns off the shared header, and resets ICLK. PREB is a
+       NAND2 of NOR2(ICLK, RWL) and NOR2(end of the dummy path, WEN),
+       so the precharge returns only after all of them are low.
+     - rows wl_close (at most 0.25 ns) and precharge_gap (at least 0)
+       of the access bench at every corner (CI).
+   * - R3
+     - The trim decided nothing: every sample passed code 0.
+     - SAE now rises as the mux isolates the data lines, so the split is frozen at SAE and code 0 sits near the sense
+       amplifier's offset (Design failures, section 10). The trim's
+       first stage, its transmission gate switches and its 6.0 um
+       unit capacitors set the step (Design failures, sections 8
+       and 9).
+     - rows first_code_reserve (at most 4) at every corner and
+       first_code_spread (sigma at least 0.2) at tt, 40 samples each
+       (CI); the trim range record.
+   * - R4
+     - A failed operating point left the EN flip-flop metastable; a
+       lost write was reported as a split of -378 mV.
+     - Every run starts from the cleared state by initial conditions
+       on every flip-flop, sense amplifier latch and cell (on the
+       extracted group's flat names where it is drawn), with gmin
+       stepping at once. A run whose log shows failed gmin or source
+       stepping, or an initial condition on a node that does not
+       exist, fails. Every run checks that ICLK rose at each access
+       edge and that each addressed cell holds its data afterwards.
+     - unit tests of the runner; every bench of the whole macro and
+       the slice.
+   * - R5
+     - The search and the functional runs used the default
+       truncation error, which placed the wordline 50 ps late.
+     - The search runs at the timing runs' trtol of 0.5. The pattern
+       run keeps the default; a comparison against a 10 ps step at tt
+       and ss_cold (22 cycles) changed no decision, but it was made on
+       an earlier circuit and has not been repeated on this one.
+     - that comparison, which stands open in signoff/pending.
+   * - R6
+     - No bench could see a destructive read.
+     - The pattern bench checks every cell's storage nodes at its
+       end. The split bench reads the far cell (word 63) twice after
+       writing it.
+     - pattern at every corner; split at every corner and sample.
+   * - R7
+     - CI took 77 minutes and 498 CPU-minutes.
+     - The search reads two far-row words with no writes, on the
+       column slice also for the whole-macro benches; the split bench
+       measures both bits in one run of four cycles; the power run and
+       the code-7 access run are shorter. CI prints the CPU time of
+       each bench.
+     - the CPU record in the README. The budget of 240 CPU-minutes is
+       not met (signoff/pending).
+   * - R8
+     - The data lines of group 0 stood at 2.03 V for about 300 ps
+       after SAE fell at tt.
+     - Path found: when SAE falls while the mux holds DL isolated, the
+       sense amplifier's input pair (4/0.5 um) couples the rising tail
+       and internal nodes into its gates through the gate-to-channel
+       capacitance, and nothing holds DL until the precharge returns.
+       SAE rising kicks DL down the same way. No circuit change: the
+       lift ends when the precharge returns.
+     - the access bench prints the peak, r8_dl_peak_v, at every corner
+       (CI).
+   * - R9
+     - In a write the high data line is held only by a 0.42 um pfet,
+       and the old 0 dragged the high bitline to about 0.88 V.
+     - The high side was not changed. The write pulse is held at
+       twice the far cell's flip time or more.
+     - rows write_pulse_ratio (at least 2, 40 samples, every corner)
+       and write_margin (40 samples, every corner) (CI).

@@ -2,7 +2,9 @@
 
 draintimer is a 64-word by 4-bit SRAM hard macro for SKY130, built from the kit's nfet_01v8 and pfet_01v8 only, for the L0 scratchpad of a small accelerator tile. It runs from one supply of 1.62 to 1.98 V over -40 to 105 C. The array holds 16 wordlines by 16 columns of a 6T bitcell, read and written through a 4:1 column mux, so each data bit owns a group of four columns.
 
-Reads are self-timed. A replica bitline, discharged by two replica cells from a replica wordline that rises ahead of the decoded one, fires a detector. A 3-bit trimmed delay in each column group then raises sense enable (SAE), and DONE of group 0 resets the internal clock, which closes the wordline and bounds the bitline swing. A tester search picks each die's trim code.
+Reads are self-timed. A replica wordline, tapped from the dummy decode path and driven like a wordline, rises after the precharge is off and ahead of the decoded wordline. It opens one replica cell on a replica bitline loaded like a bitline and its data line, and a detector that trips below mid-supply fires as that bitline falls. A 3-bit trimmed delay in each column group then raises sense enable (SAE), and DONE of group 0 closes the wordline and the column select within two gates. A tester search picks each die's trim code.
+
+The macro has no linear feedback amplifier and no self-biased block: every circuit is a logic gate, a latch (the input flip-flops, the bitcells and the sense amplifier's StrongARM and SR latches) or a switch. The power_up row shows the start-up of its latches: after a supply ramp, with CLK low or high and the ICLK and WE flip-flops forced to either state, every wordline, RWL and ICLK is low within one write period.
 
 ## 1 Block diagram
 
@@ -11,19 +13,21 @@ The macro is built from the following blocks.
 ```
    CLK EN WE A[5:0] DIN[3:0] TRIM[2:0]
                  |
-        +------------------+   ICLK    +----------------------------+
+        +------------------+  RWLEN    +----------------------------+
         |     control      |---------->| replica_column             |
-        | input flip-flops |           | RWL driver, 16-cell RBL,   |
-        | ICLK set/reset   |<-- DONE0 -| detector -> RBL_DET        |
-        | dummy decode     |           +----------------------------+
-        | column select    |                         | RBL_DET
-        +------------------+                         |
-          | A[5:2] WLEN   | SEL WEN RD DIN TRIM      |
-          v               v                          v
+        | input flip-flops |   CLS     | RWL: NAND3 + wordline      |
+        | ICLK set/reset   |---------->| driver, 16 access gates;   |
+        | dummy decode     |           | 1 replica + 15 idle cells; |
+        | column select    |           | detector -> RBL_DET        |
+        | CLS, write ext.  |<-- DONE0 -+----------------------------+
+        +------------------+                         | RBL_DET
+          | A[5:2] WLEN CLS | SEL WEN RD DIN TRIM    |
+          v                 v                        v
  +-------------+   +-----------+   +--------------------------------+
  | row_decoder |-->|   array   |<->| column_group 0..3 (one per bit)|
  | 2x 2-to-4,  | WL| 16 x 16   | BL| precharge, 4:1 mux, write      |
- | 16 drivers  |   | bitcells  |   | driver, trim_delay, sense_amp  |
+ | 16 drivers  |   | bitcells  |   | driver, trim_delay, SAE driver,|
+ | and header  |   |           |   | sense_amp; drawn in Magic      |
  +-------------+   +-----------+   +--------------------------------+
                                                   |
                                                DOUT[3:0]
@@ -54,19 +58,21 @@ The inputs have the following timing against the rising edge of CLK at the macro
 
 ## 3 Operation
 
-A rising CLK with EN high sets the internal clock ICLK, which is the output of the EN flip-flop. ICLK releases the bitline precharge and raises the replica wordline at once. The wordline enable, the column select and the write-driver enable follow ICLK through a dummy decode path, so they open only after the new address has settled.
+A rising CLK with EN high sets the internal clock ICLK, which is the output of the EN flip-flop. ICLK starts a dummy decode path (long-channel delay cells and inverters) that ends in the wordline enable WLEN, the column select and the write-driver enable, so they open only after the new address has settled. The precharge lets go as ICLK rises, and the replica wordline enable RWLEN is tapped from the first stage of that path, so the replica wordline rises after the precharge is off and about one SAE path's gate delay ahead of the decoded wordline.
 
-In a read, the selected cell splits its bitlines while the replica bitline falls. The detector then starts the trimmed delay of each column group, whose DONE raises SAE, and the StrongARM latch with its SR latch drives DOUT. In a write, SAE stays low and DOUT keeps the last read. DONE of group 0, ungated, resets ICLK in reads, and through a write extension of 17 inverters in writes (0.6 ns at tt in a run before the last changes to the column mux and trim delay). There is no reset pin, and DOUT is undefined until the first read.
+In a read, the selected cell splits its bitlines while the replica bitline falls. The detector starts the trimmed delay of each column group; its DONE raises SAE through a NAND2 with the read select and five inverters, so SAE rises as the column mux isolates the data lines and the split is frozen. DONE of group 0 drops the column select through one gate and raises CLS through two: CLS closes the wordline through the drivers' close transistors and header, and resets ICLK. The precharge returns only after the wordline, the column select and the write enable are low. The StrongARM latch and its SR latch drive DOUT.
+
+In a write, SAE stays low and DOUT keeps the last read. DONE of group 0 passes the write extension (three delay cells and two inverters) before it raises CLS, so the wordline stays open at least twice the far cell's flip time (the write_pulse_ratio row). There is no reset pin, and DOUT is undefined until the first read.
 
 ## 4 Trim procedure
 
-The trim code is chosen on the tester for each die, at 1.80 V and 27 C.
+The benches search the trim code of each die on the column slice, at the corner's process and the sample's mismatch, at 1.80 V and 27 C.
 
-1. From code 0 upward, write all ones to word 63 and all zeros to word 0, read both, then write the opposite values and read both again.
-2. Stop at the first code at which every read is correct.
+1. From code 0 upward, read word 63, which holds 1 in a column whose other cells hold 0, then word 60, which holds 0 in a column whose other cells hold 1. Both are in the far row and in group 3, and each read flips DOUT.
+2. Stop at the first code at which both reads return the right data and both cells keep it.
 3. Store that code plus one, at most 7, and apply it on TRIM in every later access.
 
-A die that passes no code is rejected. The benches use the same search, on the same mismatch draw, before they measure at the corner's own supply and temperature.
+A die that passes no code is rejected. The near word is not searched, because its wordline rises first. The search writes nothing; each bench's own run writes the far cell at the stored code. The trim sequencer of the specification, which writes and reads a checkerboard over all 64 words at each code, is not built yet.
 
 ## 5 Results
 
@@ -97,7 +103,7 @@ Rows that these runs did not reach, and those not met or not built, are judged b
 
 ## 6 Building and testing
 
-The project needs the following tools on PATH: ngspice, xschem, GNU make, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the benches against the locked rows. The kit is sky130A under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the following tools on PATH: ngspice, xschem, Magic, Netgen, KLayout (its Python module under PYTHON_EXE), GNU make, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the benches, the drawn group's DRC, LVS and extraction, and the locked rows. The kit is sky130A under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 Build the leaf netlists and write and read the whole macro at typical:
 
@@ -105,11 +111,19 @@ Build the leaf netlists and write and read the whole macro at typical:
 make smoke
 ```
 
-Run the unit tests and every sign-off configuration, as CI does (77 minutes on 8 cores in the last run):
+Draw the column group (the GDS goes to build/layout/, never into the repository):
+
+```
+make layout
+```
+
+Run the unit tests and every sign-off configuration, as CI does; the last step prints the CPU time of each bench:
 
 ```
 bash .ci/run
 ```
+
+Records made outside CI: `make crossings` (doc/crossings.rst) and `make trim_range` (doc/trim_range.rst).
 
 ## 7 Layout of the repository
 
@@ -117,8 +131,10 @@ bash .ci/run
 |---|---|
 | xschem/ | leaf schematics and symbols; `make netlist` writes build/spice/ |
 | spice/ | hand-written levels above the leaves; array.sp is written by gen_array.py |
-| benches/ | ngspice decks and command benches; smoke.sp is written by gen_smoke.py |
-| draintimer/ | measurement, search, stimulus and run code of the benches |
+| layout/ | Magic Tcl scripts of the drawn column group (column_group.tcl, draw.tcl) and the GDS shape check |
+| benches/ | ngspice decks and command benches; smoke.sp, power_up.sp and input_window.sp are written by their gen_*.py |
+| draintimer/ | measurement, search, stimulus, netlist and run code of the benches |
+| crossings/ | the sign-off configuration of the crossing corners |
 | tests/ | pytest tests, their cases and the planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | design review, design failures, crossings and trim records, plots and their scripts |
