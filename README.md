@@ -76,30 +76,27 @@ A die that passes no code is rejected. The near word is not searched, because it
 
 ## 5 Results
 
-The figures below come from schematic transistor runs with the kit's combined models and estimated wire loads, made by `signoff run signoff/draintimer.toml` in a CI run on a clean clone on 2026-12-25. Nothing is drawn yet, so no figure is from an extracted layout, and the macro has no model yet. Timing figures are after the trim search, which stored code 1 at every corner and in every mismatch sample. Rows with samples give the worst sample.
+@@TABLE_INTRO@@
 
-| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Bench |
-|---|---|---|---|---|---|---|---|
-| rw_typical, four words at code 7 | 0 errors | 0 | | | | | smoke |
-| checkerboard, 64 words at 100 MHz | 0 errors | 0 | 0 | 0 | 0 | 0 | pattern |
-| checkerboard_inverse | 0 errors | 0 | | | | | pattern |
-| read_access after trim (ns) | at most 4.0 | 1.29 | 1.96 | 0.99 | 1.69 | 1.07 | access |
-| write_time (ns) | at most 1.0 | 0.227 | 0.337 | 0.179 | 0.372 | 0.165 | access |
-| access_code7, own row (ns) | at most 4.0 | 1.90 | 2.58 | 1.56 | 2.68 | 1.44 | access |
-| bl_split, worst of 40 samples (mV) | at least 100 | 189 | 86 (missed) | 263 | 183 | 158 of 39, one sample read wrong data (missed) | split |
-| power_up, own row (ns) | at most 10 | 0 | 0 | 0 | 0 | 0 | power_up |
+@@TABLE@@
 
-The bl_split row is not met. At ss_cold one sample split 86 mV when its far cell held 0, and at sf_cold one sample read its far cell, just written to 1, as 0. Both stand in signoff/pending with their reason.
+@@TABLE_NOTES@@
 
-In the same run the sense-amplifier offset sigma was 7.3 mV over 40 samples at tt (limit 12 mV), the average supply current 0.344 mA at tt (limit 0.4 mA), and the input_window row of the project's own gave 0 errors at every corner.
+### Simulator settings
 
-The split and timing runs use a truncation error tolerance (trtol) of 0.5. At the default, a split taken in the first 100 ps after the wordline read about 40 mV high against a run with a 10 ps step at tt. The pattern, smoke, power and search runs only read DOUT or average the supply current, and they keep the default, which is faster.
+The split, access, power and search runs use a truncation error tolerance (trtol) of 0.5 and a 100 ps cap on the time step. In runs of one measurement deck of the split bench at tt (sample 1, this circuit, the bench's earlier form of three cycles at 6 ns), the splits at SAE read 388 and 369 mV against 394 and 374 mV with a 10 ps step; at the default trtol they read 406 and 357 mV, at trtol 1 367 and 321 mV, and at trtol 2 322 and 284 mV, because the split is still growing by about 100 mV while SAE rises. The pattern run keeps the default trtol with the 100 ps cap. Its comparison against a 10 ps step at tt and ss_cold (22 cycles) changed no decision, but it was made on an earlier circuit and is not repeated on this one (see signoff/pending). A 1 ns cap, tried on this circuit to shorten the pattern runs, gave 18 wrong bits at ss_cold in a 22-cycle run against none at the 100 ps cap (`signoff sim` runs of the pattern bench with words = 5), so the cap stays at 100 ps.
 
-Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. It is drawn by doc/plot_access.py from the waveform of a `signoff sim` run of the access bench at tt (schematic), made with the final circuit before the access runs took the tighter truncation error.
+### CPU time
+
+@@CPU@@
+
+Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. It is drawn by doc/plot_access.py from the waveform of a `signoff sim` run of the access bench at tt (schematic), made on an earlier circuit, before the replica loop of the second review.
 
 ![Read, write and read of word 63 at tt](doc/access_tt.png)
 
-Rows that these runs did not reach, and those not met or not built, are judged by `signoff run signoff/draintimer.toml`, and what is still open is listed in signoff/pending.
+Figure 2 shows the drawn column group, 13.2 um wide, as `make layout` writes it; doc/plot_column_group.py draws it with KLayout's Python module. It is DRC and LVS clean in signoff/column_group.toml, whose own row times SAE to DOUT on the extracted group with 100 mV on a bitline pair.
+
+![Drawn column group](doc/column_group.png)
 
 ## 6 Building and testing
 
