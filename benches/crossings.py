@@ -292,7 +292,7 @@ def document(outcomes, date, commit, cpu_minutes, jobs):
         "Every figure below is from schematic transistors with the kit's combined models "
         "and estimated wire loads. The offset bench ran two mismatch samples, the fewest "
         "that signoff takes, and its cell gives the lower and the upper of the two. Every "
-        "other bench ran at nominal process. A run that gave no figure is marked failed. "
+        "other bench ran without mismatch. A run that gave no figure is marked failed. "
         "The figures are given in the following table.")
     rows = []
     for block in BLOCKS:
@@ -322,7 +322,7 @@ def document(outcomes, date, commit, cpu_minutes, jobs):
 
     lines += ["4 Run", "-----", ""]
     lines += paragraph(
-        f"The runs were made by ``make crossings`` on {date}, at {commit}, in "
+        f"The runs were made by benches/crossings.py on {date}, at {commit}, in "
         f"{cpu_minutes:.1f} CPU-minutes, with the following commands.")
     lines += ["::", ""]
     lines += ["   " + " ".join(command(block, jobs)) for block in BLOCKS]
@@ -333,18 +333,28 @@ def document(outcomes, date, commit, cpu_minutes, jobs):
 # Main
 # ------------------------------------------------------------------
 
+def chosen(names, reuse):
+    # blocks to run; the others are read from build/crossings
+    if reuse:
+        return set()
+    return set(names) if names else {block.name for block in BLOCKS}
+
+
 def main():
     parser = argparse.ArgumentParser(description="run the shortest benches at the crossings")
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="cores for signoff sim")
     parser.add_argument("--reuse", action="store_true",
                         help="read the runs already in build/crossings without running")
+    parser.add_argument("--block", action="append", choices=[block.name for block in BLOCKS],
+                        help="run only this block and read the others from build/crossings")
     options = parser.parse_args()
+    running = chosen(options.block, options.reuse)
 
     outcomes = {}
     commits = set()
     total = 0.0
     for block in BLOCKS:
-        outcome, seconds, commit = read(block) if options.reuse else run(block, options.jobs)
+        outcome, seconds, commit = run(block, options.jobs) if block.name in running else read(block)
         outcomes[block.name] = outcome
         commits.add(commit)
         total += seconds

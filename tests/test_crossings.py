@@ -143,6 +143,13 @@ def test_log_without_header_fails():
         crossings.log_header("smoke tt: errors=0\n", "smoke.log")
 
 
+def test_chosen_blocks():
+    every = {block.name for block in crossings.BLOCKS}
+    assert crossings.chosen(None, False) == every
+    assert crossings.chosen(["macro"], False) == {"macro"}
+    assert crossings.chosen(["macro"], True) == set()
+
+
 # ------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------
