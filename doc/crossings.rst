@@ -49,7 +49,7 @@ against the transistors. The crossings are given in the following table.
 Every figure below is from schematic transistors with the kit's combined
 models and estimated wire loads. The offset bench ran two mismatch samples,
 the fewest that signoff takes, and its cell gives the lower and the upper of
-the two. Every other bench ran at nominal process. A run that gave no figure
+the two. Every other bench ran without mismatch. A run that gave no figure
 is marked failed. The figures are given in the following table.
 
 .. list-table::
@@ -66,12 +66,12 @@ is marked failed. The figures are given in the following table.
      - sf_hot_1v98
    * - control
      - input_window
-     - input_window
-     - failed
-     - failed
-     - failed
-     - failed
-     - failed
+     - input_window (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - sense_amp
      - offset
      - sa_offset_samples (mV)
@@ -90,12 +90,12 @@ is marked failed. The figures are given in the following table.
      - 0
    * - power-up
      - power_up
-     - power_up
-     - failed
-     - failed
-     - failed
-     - failed
-     - failed
+     - power_up (ns)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - bitcell
      - margins
      - read_margin (mV)
@@ -116,26 +116,19 @@ is marked failed. The figures are given in the following table.
 3 Misses and failures
 ---------------------
 
-The following lines report each block that failed or missed a row.
-
-- control: ``row input_window, not measured: 5 of 5 runs gave no value: at ss_hot_1v62, ngspice: Too few parameters for subcircuit type "control" (instance: xxc), Simulation interrupted due to error! and 1 more; see build/crossings/input_window/spec/input_window/ss_hot_1v62/run.log``
-
-- control: ``input_window gave 0 of 1 at ss_hot_1v62, 0 of 1 at ff_cold_1v62, 0 of 1 at ff_hot_1v62, 0 of 1 at fs_cold_1v62, 0 of 1 at sf_hot_1v98``
-
-- power-up: ``row power_up, not measured: 5 of 5 runs gave no value: at ss_hot_1v62, ngspice: Error: RHS "(v(xdt.iclk) gt half) + (v(xdt.xrep.rwl) gt half)" invalid, Error: RHS "high + (v(xdt.wl0) gt half)" invalid and 478 more; see build/crossings/power_up/spec/power_up/ss_hot_1v62/run.log``
-
-- power-up: ``power_up gave 0 of 1 at ss_hot_1v62, 0 of 1 at ff_cold_1v62, 0 of 1 at ff_hot_1v62, 0 of 1 at fs_cold_1v62, 0 of 1 at sf_hot_1v98``
+Every block ran at every crossing and met every row of the crossing
+configuration.
 
 4 Run
 -----
 
-The runs were made by ``make crossings`` on 2026-12-25, at commit f103020,
-in 50.6 CPU-minutes, with the following commands.
+The runs were made by benches/crossings.py on 2026-12-25, at commits 83d46f3
+and e001153, in 108.8 CPU-minutes, with the following commands.
 
 ::
 
-   signoff sim crossings/draintimer.toml input_window --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 2 --out build/crossings/input_window
-   signoff sim crossings/draintimer.toml offset --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 2 --out build/crossings/offset --samples 2
-   signoff sim crossings/draintimer.toml smoke --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 2 --out build/crossings/smoke
-   signoff sim crossings/draintimer.toml power_up --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 2 --out build/crossings/power_up
-   signoff sim crossings/draintimer.toml margins --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 2 --out build/crossings/margins
+   signoff sim crossings/draintimer.toml input_window --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 3 --out build/crossings/input_window
+   signoff sim crossings/draintimer.toml offset --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 3 --out build/crossings/offset --samples 2
+   signoff sim crossings/draintimer.toml smoke --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 3 --out build/crossings/smoke
+   signoff sim crossings/draintimer.toml power_up --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 3 --out build/crossings/power_up
+   signoff sim crossings/draintimer.toml margins --corner ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,fs_cold_1v62,sf_hot_1v98 -j 3 --out build/crossings/margins
