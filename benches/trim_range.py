@@ -183,9 +183,9 @@ def signoff_rows(text):
     return [line.strip() for line in text.splitlines() if ROW.match(line.strip())]
 
 
-def revision():
+def revision(checkout=ROOT):
     def git(*words):
-        result = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        result = subprocess.run(["git", *words], cwd=checkout, capture_output=True, text=True)
         if result.returncode != 0:
             raise TrimRangeError(f"git {' '.join(words)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
@@ -211,7 +211,7 @@ def paragraph(text):
     return textwrap.wrap(" ".join(text.split()), width=76) + [""]
 
 
-def document(corners, samples, results, fits, rows, run_note, jobs):
+def document(corners, samples, results, fits, rows, run_note, jobs, commands=None):
     full = corners == CORNERS and samples == SAMPLES
     lines = [
         ".. ------------------------------------------------------------------",
@@ -295,8 +295,62 @@ def document(corners, samples, results, fits, rows, run_note, jobs):
     lines += ["5 Run", "-----", ""]
     lines += paragraph(run_note)
     lines += ["::", ""]
-    lines += ["   " + " ".join(command(corner, samples, jobs)) for corner in corners]
+    commands = commands or [" ".join(command(corner, samples, jobs)) for corner in corners]
+    lines += ["   " + line for line in commands]
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------
+# Record from a sign-off run
+# ------------------------------------------------------------------
+# The split bench of `signoff run signoff/draintimer.toml` runs the same
+# 40 samples at the same five corners, so its run folders can make the
+# record without running them again. The record then names that run.
+
+CPU_LINE = re.compile(r"^cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def run_cpu(folder, corner):
+    seconds = 0.0
+    for path in (Path(folder) / "spec" / "split").glob(f"{corner}_sample_*/command.log"):
+        found = CPU_LINE.findall(path.read_text())
+        if len(found) != 1:
+            raise TrimRangeError(f"{path} prints cpu_s {len(found)} times, not once")
+        seconds += float(found[0])
+    return seconds
+
+
+def finish(corners, results, fits):
+    failed = [f"{corner} sample {sample}: {result}" for corner in corners
+              for sample, result in results[corner].items() if not isinstance(result, Sample)]
+    failed += [f"{corner}: {result}" for corner, result in fits.items() if not isinstance(result, Fit)]
+    for line in failed:
+        print(f"trim_range: {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def from_run(checkout, corners, samples):
+    folder = checkout / "build" / "signoff" / "draintimer"
+    if not (folder / "spec" / "split").is_dir():
+        raise TrimRangeError(f"{folder} holds no split runs")
+    results = {corner: read_corner(folder, corner, samples) for corner in corners}
+    fits = {}
+    for corner in corners:
+        try:
+            fits[corner] = fit(results[corner])
+        except TrimRangeError as error:
+            fits[corner] = str(error)
+    seconds = sum(run_cpu(folder, corner) for corner in corners)
+    date = datetime.date.fromtimestamp((folder / "spec" / "split").stat().st_mtime)
+    run_note = (f"The runs are the split bench's of ``signoff run signoff/draintimer.toml``, "
+                f"run by the project's CI script on a clean clone at commit "
+                f"{revision(checkout)} on {date.isoformat()}, in {seconds / 60:.1f} CPU-minutes. "
+                f"``benches/trim_range.py --from-run`` wrote this record from their run "
+                f"folders, without running them again. The CI script's command was:")
+    DOC.write_text(document(corners, samples, results, fits, [], run_note, JOBS,
+                            ["bash .ci/run"]))
+    print(f"wrote {DOC.relative_to(ROOT)}")
+    return finish(corners, results, fits)
 
 
 # ------------------------------------------------------------------
@@ -311,6 +365,9 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="cores for signoff sim")
     parser.add_argument("--reuse", action="store_true",
                         help="read the runs already in build/trim_range without running")
+    parser.add_argument("--from-run", metavar="CHECKOUT",
+                        help="read the split runs of a `signoff run` in this checkout's "
+                             "build/signoff/draintimer, without running")
     options = parser.parse_args()
     corners = [corner for corner in options.corners.split(",") if corner]
     unknown = sorted(set(corners) - set(CORNERS))
@@ -318,6 +375,9 @@ def main():
         parser.error(f"corners must be among {', '.join(CORNERS)}")
     if options.samples < 2:
         parser.error("a fit needs 2 samples at least")
+
+    if options.from_run:
+        return from_run(Path(options.from_run).resolve(), corners, options.samples)
 
     rows = []
     commits = set()

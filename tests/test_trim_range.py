@@ -133,3 +133,24 @@ def test_document_lists_failed_samples_and_partial_record():
     assert "- tt sample 3: dv_mv is printed 0 times" in text
     assert "has not been run" in text
     assert "300.0 (sample 2, code 2)" in text
+
+
+# ------------------------------------------------------------------
+# Record from a sign-off run
+# ------------------------------------------------------------------
+
+def test_run_cpu_sums_samples_and_fails_on_a_missing_figure(tmp_path):
+    for sample, seconds in ((1, 60.0), (2, 90.0)):
+        folder = tmp_path / "spec" / "split" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"first_code = 0\ncpu_s = {seconds}\n")
+    assert trim_range.run_cpu(tmp_path, "tt") == pytest.approx(150.0)
+    assert trim_range.run_cpu(tmp_path, "ss_cold") == 0.0
+    (tmp_path / "spec" / "split" / "tt_sample_2" / "command.log").write_text("first_code = 0\n")
+    with pytest.raises(trim_range.TrimRangeError, match="0 times"):
+        trim_range.run_cpu(tmp_path, "tt")
+
+
+def test_from_run_without_split_runs_fails(tmp_path):
+    with pytest.raises(trim_range.TrimRangeError, match="no split runs"):
+        trim_range.from_run(tmp_path, ["tt"], 2)
