@@ -124,7 +124,9 @@ The cases are listed in the following table.
      - medium
      - A fault aimed at the checkerboard reran 75 minutes.
      - The planted fault (sense-amplifier inputs swapped) is aimed at
-       rw_typical, the 2-minute smoke run at tt.
+       rw_typical, the smoke run at tt, one whole-macro run of ten
+       cycles (about 12 CPU-minutes at the timing runs' tolerance, in
+       a `signoff sim` run of 2026-12-25).
      - The fault entry in signoff/draintimer.toml.
    * - B6
      - low
