@@ -125,8 +125,8 @@ The cases are listed in the following table.
      - A fault aimed at the checkerboard reran 75 minutes.
      - The planted fault (sense-amplifier inputs swapped) is aimed at
        rw_typical, the smoke run at tt, one whole-macro run of ten
-       cycles (about 12 CPU-minutes at the timing runs' tolerance, in
-       a `signoff sim` run of 2026-12-25).
+       cycles (691 CPU-seconds at the timing runs' tolerance, for its
+       ngspice deck at tt run alone on 2026-12-25).
      - The fault entry in signoff/draintimer.toml.
    * - B6
      - low
