@@ -30,7 +30,7 @@ def main(table, picture):
         axis.set_ylim(-0.2, 2.0)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("Read, write and read of word 63 at tt, code 1 (schematic)")
+    figure.suptitle("Read, write and read of word 63 at tt, code 1 (extracted column group)")
     figure.tight_layout()
     figure.savefig(picture, dpi=80)
 

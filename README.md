@@ -90,7 +90,7 @@ The split, access, power and search runs use a truncation error tolerance (trtol
 
 @@CPU@@
 
-Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. It is drawn by doc/plot_access.py from the waveform of a `signoff sim` run of the access bench at tt (schematic), made on an earlier circuit, before the replica loop of the second review.
+Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. doc/plot_access.py drew it from the waveform of the access bench at tt in the CI run named above (schematic array with the extracted column group).
 
 ![Read, write and read of word 63 at tt](doc/access_tt.png)
 
