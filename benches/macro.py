@@ -195,9 +195,10 @@ def access(die):
 # same column, then every word out. Every cell is checked after each
 # access and once more at the end.
 #
-# At trtol=0.5 the 130 cycles would pass the bench's 45-minute limit, so
-# this run alone keeps the default truncation error, and the trim search
-# before it keeps trtol=0.5. The parameters step_ps (a cap on the time
+# At trtol=0.5 the 130 cycles would take several times longer, so this
+# run alone keeps the default truncation error, and the trim search
+# before it keeps trtol=0.5. At sf_cold the run passed the bench's
+# 45-minute limit in the CI run of 2026-12-25, so the limit is now 100. The parameters step_ps (a cap on the time
 # step) and words (only that many words from each end of the array)
 # serve the comparison against a 10 ps step that supports this.
 

@@ -7,7 +7,9 @@
 # prints a Markdown table with the worst value of each row at each
 # corner: the largest for a row with a maximum, the smallest for a row
 # with a minimum, over the corner's samples where it has any. Rows with
-# a statistic (sigma, 3sigma) print that statistic over the samples.
+# a statistic (sigma, 3sigma) print that statistic. A row that signoff
+# could not judge, because a run gave no value, is read from the figures
+# that its command bench printed in each run folder, and is marked *.
 
 import argparse
 import csv
@@ -36,13 +38,30 @@ def values_of(path):
     values = defaultdict(lambda: defaultdict(list))
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             values[record["row"]][corner].append(float(record["value"]))
     return values
 
 
-def statistic(row, found):
+def printed_values(run, row):
+    # a row that signoff could not judge has no line in values.csv; its
+    # figure is then read from every run folder of its command bench
+    bench, name = row["figure"].split(".", 1)
+    values = defaultdict(list)
+    for log in sorted((Path(run) / "spec" / bench).glob("*/command.log")):
+        corner = log.parent.name.split("_sample_")[0].split("_freq_")[0]
+        for line in log.read_text().splitlines():
+            words = line.split()
+            if len(words) == 3 and words[0] == name and words[1] == "=":
+                values[corner].append(float(words[2]))
+    return values
+
+
+def statistic(row, found, run):
     kind = row.get("statistic")
+    if kind and not run:
+        # values.csv holds the statistic itself
+        return min(found) if "min" in row else max(found)
     if kind == "sigma":
         return statistics.stdev(found) if len(found) > 1 else None
     if kind == "3sigma":
@@ -53,18 +72,22 @@ def statistic(row, found):
     return min(found) if "min" in row else max(found)
 
 
-def table(rows, values):
+def table(rows, values, run):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |",
              "|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
         name = row["name"]
-        if name not in values:
+        found_in = values.get(name)
+        from_runs = False
+        if not found_in and "figure" in row and not row.get("at"):
+            found_in, from_runs = printed_values(run, row), True
+        if not found_in:
             continue
         limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
         cells = []
         for corner in CORNERS:
-            found = values[name].get(corner, [])
-            value = statistic(row, found) if found else None
+            found = found_in.get(corner, [])
+            value = statistic(row, found, from_runs) if found else None
             if value is None:
                 cells.append("")
                 continue
@@ -73,7 +96,8 @@ def table(rows, values):
             cells.append(f"{text} ({'stretch, ' if row.get('stretch') else ''}missed)" if bad
                          else text)
         unit = row.get("unit", "")
-        lines.append(f"| {name} ({unit}) | {limit} | " + " | ".join(cells) + " |")
+        mark = " *" if from_runs else ""
+        lines.append(f"| {name} ({unit}){mark} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -83,7 +107,7 @@ def main():
     options = parser.parse_args()
     path = Path(options.run) / "spec" / "values.csv"
     try:
-        print(table(rows_of(CONFIG), values_of(path)))
+        print(table(rows_of(CONFIG), values_of(path), options.run))
     except (OSError, KeyError, ValueError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
