@@ -92,7 +92,7 @@ def table(rows, values, run):
                 cells.append("")
                 continue
             bad = value < row["min"] if "min" in row else value > row["max"]
-            text = f"{value:.3g}"
+            text = f"{value:.4g}"
             cells.append(f"{text} ({'stretch, ' if row.get('stretch') else ''}missed)" if bad
                          else text)
         unit = row.get("unit", "")

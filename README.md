@@ -76,11 +76,32 @@ A die that passes no code is rejected. The near word is not searched, because it
 
 ## 5 Results
 
-@@TABLE_INTRO@@
+The figures below come from one CI run on a clean clone of commit 47eac79 on 2026-12-25 (`bash .ci/run`, which runs `signoff run` on both configurations). The access bench's rows (read_access, write_time, read_access_stretch, access_code7, wl_close, precharge_gap, replica_share) ran with the column group's extracted netlist (Magic, capacitance only) inside the schematic array; so did rw_typical, whose smoke deck takes the drawn group too. Every other row ran on schematics: the split, pattern and power benches keep the hand-written group. The macro has no model yet. Timing is after the trim search at the stored code. Rows with samples give the worst sample, or the statistic that the row names over 40 samples at tt. doc/results_table.py printed the table from that run's spec/values.csv; rows marked * gave no value to signoff in one run, and the table gives the worst of the figures that their bench printed in the other runs.
 
-@@TABLE@@
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| rw_typical (bits) | at most 0 | 0 |  |  |  |  |
+| checkerboard_inverse (bits) | at most 0 | 0 |  |  |  |  |
+| read_access (ns) | at most 4 | 2.502 | 3.881 | 1.917 | 3.231 | 2.092 |
+| write_time (ns) | at most 1 | 0.4253 | 0.6597 | 0.3267 | 0.6245 | 0.3363 |
+| bl_split (mV) * | at least 100 | 152.1 | 112 | 256.6 | 105.3 | 292.9 |
+| sa_offset_sigma (mV) | at most 12 | 7.351 |  |  |  |  |
+| supply_current (mA) | at most 0.4 | 0.3723 |  |  |  |  |
+| read_access_stretch (ns) | at most 2.5 | 2.502 (stretch, missed) |  |  |  |  |
+| checkerboard_150 (bits) | at most 0 | 0 |  |  |  |  |
+| access_code7 (ns) | at most 4 | 3.239 | 4.83 (missed) | 2.647 | 4.127 (missed) | 2.87 |
+| wl_close (ns) | at most 0.25 | -0.08853 | -0.1598 | -0.05428 | -0.09527 | -0.09126 |
+| precharge_gap (ns) | at least 0 | 0.8 | 1.213 | 0.6213 | 1.018 | 0.6498 |
+| replica_share (ratio) | at least 0.333 | 0.2869 (missed) | 0.253 (missed) | 0.3176 (missed) | 0.336 | 0.248 (missed) |
+| write_pulse_ratio (ratio) * | at least 2 | 2.607 | 2.3 | 2.844 | 2.031 | 2.682 |
+| first_code_reserve (code) * | at most 4 | 1 | 1 | 2 | 1 | 2 |
+| first_code_spread (code) | at least 0.2 | 0.483 |  |  |  |  |
+| power_up (ns) | at most 10 | 0 | 0 | 0 | 0 | 0 |
+| input_window (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| read_margin (mV) | at least 40 | 334.9 |  |  |  |  |
+| write_margin (mV) | at least 90 | 444.3 |  |  |  |  |
 
-@@TABLE_NOTES@@
+checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at tt (1475 CPU-seconds), ss_cold, ff_hot and fs_hot. At sf_cold the run had not finished when the bench's 45-minute limit ended it, so the row has no figure there; the limit is now 100 minutes. In the same run the power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 335 mV (read) and 444 mV (write) as mean minus 3 sigma at tt. The margin rows then ran at tt alone; they now run at every corner, where `signoff sim` runs of the margins bench on 2026-12-25 gave 303 to 335 mV (read) and 187 mV or more (write) at ff_hot, fs_hot and sf_cold, and at ss_cold no read figure in 36 of 40 samples (signoff/pending). Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners, and the one sf_cold split sample whose operating point failed; they stand in signoff/pending with their figures. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from this run's split folders; the crossings of the operating ranges are in doc/crossings.rst.
 
 ### Simulator settings
 
@@ -88,7 +109,30 @@ The split, access, power and search runs use a truncation error tolerance (trtol
 
 ### CPU time
 
-@@CPU@@
+The CI run took 106 minutes (6365 s) on 8 cores and 706 CPU-minutes (user and system time of the whole run), against the budget of 240 CPU-minutes, which is not met (signoff/pending). Its last step printed the CPU time of each bench, from cpu_s of each command bench run and ngspice's analysis time of each deck run:
+
+```
+---- CPU time of each bench ----
+CPU time of each bench in build/signoff/column_group
+  sense                               5 runs       0.4 CPU-min
+  all benches                         5 runs       0.4 CPU-min
+CPU time of each bench in build/signoff/draintimer
+  access                              5 runs      46.7 CPU-min
+  input_window                        5 runs       0.4 CPU-min
+  margins                            40 runs       1.8 CPU-min
+  offset                             40 runs       0.3 CPU-min
+  pattern                             6 runs     137.0 CPU-min
+  power                               1 runs       8.3 CPU-min
+  power_up                            5 runs      29.3 CPU-min
+  smoke                               1 runs       6.1 CPU-min
+  split                             200 runs     468.3 CPU-min
+  all benches                       303 runs     698.1 CPU-min
+  unread: build/signoff/draintimer/spec/pattern/sf_cold_freq_mhz_100_inverse_0 prints no CPU time
+CPU time of every bench: 698.5 CPU-min
+---- signoff/pending ----
+```
+
+The pattern run at sf_cold is unread because its time-out ended it before it printed its CPU time. The split bench's 200 samples took 468 CPU-minutes, about 140 CPU-seconds a sample against the 30 that the second review asks: the 2,000-device slice costs about 55 ms a time point at the timing runs' tolerance, and a sample takes one or two search runs of two reads and one measurement run of four cycles.
 
 Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. doc/plot_access.py drew it from the waveform of the access bench at tt in the CI run named above (schematic array with the extracted column group).
 
