@@ -7,7 +7,10 @@
 # cpu_s, the CPU time of its ngspice runs, in command.log; a deck
 # prints ngspice's analysis time (CPU seconds of its analyses, without
 # reading the netlist) in run.log, once per reset. A run folder from
-# which neither can be read is listed as unread and fails the report.
+# which neither can be read, such as a run that its time-out ended, is
+# listed as unread with no time, and its CPU time is then missing from
+# the sums; signoff judges that run itself. A missing or garbled record
+# fails the report.
 
 import argparse
 import re
@@ -77,8 +80,7 @@ def report(roots):
         grand += subtotal
         lines.append(f"  {'all benches':<32} {sum(runs.values()):4d} runs  {subtotal / 60:8.1f} CPU-min")
         for folder in unread:
-            lines.append(f"  unread: {folder} prints no CPU time")
-            failed = True
+            lines.append(f"  unread: {folder} prints no CPU time, which the sums lack")
     lines.append(f"CPU time of every bench: {grand / 60:.1f} CPU-min")
     return "\n".join(lines), failed
 
