@@ -271,3 +271,15 @@ bench, and on the schematic elsewhere.
        twice the far cell's flip time or more.
      - rows write_pulse_ratio (at least 2, 40 samples, every corner)
        and write_margin (40 samples, every corner) (CI).
+
+In the CI run named in the README's results (clean clone of commit
+47eac79, 2026-12-25), the rows of these cases gave the following.
+R1: replica_share 0.287 at tt, 0.253 at ss_cold, 0.318 at ff_hot,
+0.336 at fs_hot and 0.248 at sf_cold, so it is met at fs_hot only.
+R2: wl_close -0.16 to -0.05 ns (the wordline falls before SAE has
+risen, because CLS is two gates from DONE and SAE six) and
+precharge_gap 0.62 to 1.21 ns, both met at every corner. R3:
+first_code_reserve at most 2 and first_code_spread 0.48 at tt. R8: the
+data lines peaked at 2.03 V at tt and 2.24 V at ff_hot. R9:
+write_pulse_ratio 2.03 or more in 199 of 200 samples (fs_hot lowest),
+and write_time 0.62 ns at fs_hot. R7: 106 minutes and 706 CPU-minutes.
