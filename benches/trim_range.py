@@ -320,6 +320,17 @@ def run_cpu(folder, corner):
     return seconds
 
 
+def fits_of(results, corners):
+    # the fit of each corner, or the reason it has none
+    fits = {}
+    for corner in corners:
+        try:
+            fits[corner] = fit(results[corner])
+        except TrimRangeError as error:
+            fits[corner] = str(error)
+    return fits
+
+
 def finish(corners, results, fits):
     failed = [f"{corner} sample {sample}: {result}" for corner in corners
               for sample, result in results[corner].items() if not isinstance(result, Sample)]
@@ -334,12 +345,7 @@ def from_run(checkout, corners, samples):
     if not (folder / "spec" / "split").is_dir():
         raise TrimRangeError(f"{folder} holds no split runs")
     results = {corner: read_corner(folder, corner, samples) for corner in corners}
-    fits = {}
-    for corner in corners:
-        try:
-            fits[corner] = fit(results[corner])
-        except TrimRangeError as error:
-            fits[corner] = str(error)
+    fits = fits_of(results, corners)
     seconds = sum(run_cpu(folder, corner) for corner in corners)
     date = datetime.date.fromtimestamp((folder / "spec" / "split").stat().st_mtime)
     run_note = (f"The runs are the split bench's of ``signoff run signoff/draintimer.toml``, "
@@ -397,12 +403,7 @@ def main():
 
     results = {corner: read_corner(ROOT / OUT / corner, corner, options.samples)
                for corner in corners}
-    fits = {}
-    for corner in corners:
-        try:
-            fits[corner] = fit(results[corner])
-        except TrimRangeError as error:
-            fits[corner] = str(error)
+    fits = fits_of(results, corners)
 
     date = datetime.date.fromtimestamp(
         max((ROOT / OUT / f"{corner}.log").stat().st_mtime for corner in corners))
@@ -414,13 +415,7 @@ def main():
     DOC.write_text(document(corners, options.samples, results, fits, rows, run_note,
                             options.jobs))
     print(f"wrote {DOC.relative_to(ROOT)}")
-
-    failed = [f"{corner} sample {sample}: {result}" for corner in corners
-              for sample, result in results[corner].items() if not isinstance(result, Sample)]
-    failed += [f"{corner}: {result}" for corner, result in fits.items() if not isinstance(result, Fit)]
-    for line in failed:
-        print(f"trim_range: {line}", file=sys.stderr)
-    return 1 if failed else 0
+    return finish(corners, results, fits)
 
 
 if __name__ == "__main__":
