@@ -70,7 +70,7 @@ def collect(root):
 
 
 def report(roots):
-    lines, failed, grand = [], False, 0.0
+    lines, grand = [], 0.0
     for root in roots:
         totals, runs, unread = collect(root)
         lines.append(f"CPU time of each bench in {root}")
@@ -82,7 +82,7 @@ def report(roots):
         for folder in unread:
             lines.append(f"  unread: {folder} prints no CPU time, which the sums lack")
     lines.append(f"CPU time of every bench: {grand / 60:.1f} CPU-min")
-    return "\n".join(lines), failed
+    return "\n".join(lines)
 
 
 def main():
@@ -90,12 +90,12 @@ def main():
     parser.add_argument("roots", nargs="+", help="build/signoff/NAME folders")
     options = parser.parse_args()
     try:
-        text, failed = report(options.roots)
+        text = report(options.roots)
     except (OSError, ValueError) as error:
         print(f"cpu_report: {error}", file=sys.stderr)
         return 1
     print(text)
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == "__main__":

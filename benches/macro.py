@@ -199,9 +199,10 @@ def access(die):
 # run alone keeps the default truncation error, and the trim search
 # before it keeps trtol=0.5. At sf_cold the run passed the bench's
 # 45-minute limit in the CI run of 2026-12-25; its cycles run at least
-# three times slower there than at tt, for a reason not yet found. The parameters step_ps (a cap on the time
-# step) and words (only that many words from each end of the array)
-# serve the comparison against a 10 ps step that supports this.
+# three times slower there than at tt, for a reason not yet found.
+# The parameters step_ps (a cap on the time step) and words (only that
+# many words from each end of the array) serve the comparison against a
+# 10 ps step that supports this.
 
 def pattern(die):
     params = die.conditions.params

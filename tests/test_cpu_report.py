@@ -31,15 +31,15 @@ def test_sums_commands_and_decks_per_bench(tmp_path):
     assert totals["power_up"] == pytest.approx(60.0) and runs["power_up"] == 1
     assert totals["faults/swapped offset"] == pytest.approx(12.0)
     assert not unread
-    text, failed = cpu_report.report([tmp_path])
-    assert "3.0 CPU-min" in text and "4.2 CPU-min" in text and not failed
+    text = cpu_report.report([tmp_path])
+    assert "3.0 CPU-min" in text and "4.2 CPU-min" in text
 
 
 def test_a_run_without_cpu_time_is_listed_as_unread(tmp_path):
     write(tmp_path, "spec/smoke/tt", "run.log", "errors = 0\n")
     write(tmp_path, "spec/split/tt_sample_1", "command.log", "cpu_s = 60\n")
-    text, failed = cpu_report.report([tmp_path])
-    assert "unread: " in text and "smoke" in text and "1.0 CPU-min" in text and not failed
+    text = cpu_report.report([tmp_path])
+    assert "unread: " in text and "smoke" in text and "1.0 CPU-min" in text
 
 
 def test_a_command_printing_cpu_twice_is_unread(tmp_path):
