@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -22,7 +23,7 @@ def run_margins(folder, cell=CELL, **params):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     values = {"vdd": VDD, "gain": 1000, "left_threshold": 0.9, "right_threshold": 0.9,
-              "left_high": VDD, "access": 1e-4}
+              "left_high": VDD, "access": 1e-4, "glitch": 0, "leak": 1e12}
     values.update(params)
     title, body = DECK.read_text().split("\n", 1)
     lines = [title] + [f".param {name}={value:g}" for name, value in values.items()]
@@ -53,11 +54,69 @@ def test_read_margin_is_smaller_lobe(tmp_path, left, right, lobe_a, lobe_b):
     assert figures["read_margin_mv"] == pytest.approx(600, abs=3), log
 
 
+# With gain 3 the squares touch the sloped parts of both curves, so
+# the deck's diagonals are checked against squares found here by
+# bisection on the same clamped lines.
+
+def reference_lobes(gain, left_threshold, right_threshold, left_high=VDD):
+    def right(q):
+        return np.clip(VDD / 2 - gain * (q - right_threshold), 0, VDD)
+
+    def left(qb):
+        return np.clip(VDD / 2 - gain * (qb - left_threshold), 0, left_high)
+
+    skew = np.linspace(-0.9 * VDD, 0.9 * VDD, 20001)
+
+    # q of the right curve at each q - qb
+    low, high = np.full_like(skew, -VDD), np.full_like(skew, 2 * VDD)
+    for _ in range(80):
+        middle = (low + high) / 2
+        above = middle - right(middle) > skew
+        low, high = np.where(above, low, middle), np.where(above, middle, high)
+    right_q = (low + high) / 2
+
+    # q of the left curve at each q - qb
+    low, high = np.full_like(skew, -VDD), np.full_like(skew, 2 * VDD)
+    for _ in range(80):
+        middle = (low + high) / 2
+        above = left(middle) - middle > skew
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    left_q = left((low + high) / 2)
+
+    side = right_q - left_q
+    positive, negative = np.argmax(side), np.argmax(-side)
+    lobes = sorted([(skew[positive], side[positive]), (skew[negative], -side[negative])])
+    return 1000 * lobes[0][1], 1000 * lobes[1][1]
+
+
+@pytest.mark.parametrize("left, right", [(0.8, 1.0), (1.0, 0.8)])
+def test_read_margin_matches_reference_squares(tmp_path, left, right):
+    lobe_a, lobe_b = reference_lobes(3, left, right)
+    assert abs(lobe_a - lobe_b) > 100
+    figures, log = run_margins(tmp_path, gain=3, left_threshold=left, right_threshold=right)
+    assert figures["read_lobe_a_mv"] == pytest.approx(lobe_a, abs=3), log
+    assert figures["read_lobe_b_mv"] == pytest.approx(lobe_b, abs=3), log
+    assert figures["read_margin_mv"] == pytest.approx(min(lobe_a, lobe_b), abs=3), log
+
+
 def test_read_margin_fails_with_one_stable_state(tmp_path):
     # q never rises past the right inverter's threshold
     figures, log = run_margins(tmp_path, left_high=0.5)
     assert "read_margin_mv" not in figures
     assert "cross 1 times" in log
+
+
+def test_read_margin_fails_on_folded_curve(tmp_path):
+    figures, log = run_margins(tmp_path, glitch=0.5)
+    assert "read_margin_mv" not in figures
+    assert "does not rise monotonically" in log
+
+
+def test_read_margin_fails_when_force_does_not_hold(tmp_path):
+    # 10 mohm to VSS pulls q about 9 % below its force
+    figures, log = run_margins(tmp_path, leak=1e-2)
+    assert "read_margin_mv" not in figures
+    assert "strayed" in log
 
 
 # ------------------------------------------------------------------
