@@ -101,7 +101,7 @@ The figures below come from one CI run on a clean clone of commit 47eac79 on 202
 | read_margin (mV) | at least 40 | 334.9 |  |  |  |  |
 | write_margin (mV) | at least 90 | 444.3 |  |  |  |  |
 
-checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at tt (1475 CPU-seconds), ss_cold, ff_hot and fs_hot. At sf_cold the run had not finished when the bench's 45-minute limit ended it, so the row has no figure there: in a 22-cycle run at sf_cold the pattern simulation alone had taken 19 CPU-minutes unfinished, against 5.4 for the whole 22-cycle bench run at tt with its search (`signoff sim` runs of 2026-12-25), for a reason not yet found (signoff/pending). In the same run the power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 335 mV (read) and 444 mV (write) as mean minus 3 sigma at tt. The margin rows then ran at tt alone; they now run at every corner, where `signoff sim` runs of the margins bench on 2026-12-25 gave 303 to 335 mV (read) and 187 mV or more (write) at ff_hot, fs_hot and sf_cold, and at ss_cold no read figure in 36 of 40 samples (signoff/pending). Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners, and the one sf_cold split sample whose operating point failed; they stand in signoff/pending with their figures. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from this run's split folders; the crossings of the operating ranges are in doc/crossings.rst.
+checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at tt (1475 CPU-seconds), ss_cold, ff_hot and fs_hot. At sf_cold the run had not finished when the bench's 45-minute limit ended it, so the row has no figure there: in a 22-cycle run at sf_cold the pattern simulation alone had taken 19 CPU-minutes unfinished, against 5.4 for the whole 22-cycle bench run at tt with its search (`signoff sim` runs of 2026-12-25), for a reason not yet found (signoff/pending). In the same run the power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 335 mV (read) and 444 mV (write) as mean minus 3 sigma at tt. The margin rows then ran at tt alone; they now run at every corner, where `signoff sim` runs of the margins bench on 2026-12-26 (40 samples, schematic) gave a mean minus 3 sigma of 303 to 339 mV (read) and 187 to 725 mV (write). Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners, and the one sf_cold split sample whose operating point failed; they stand in signoff/pending with their figures. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from this run's split folders; the crossings of the operating ranges are in doc/crossings.rst.
 
 ### Simulator settings
 
