@@ -87,6 +87,11 @@ cdone  done  0 5f
 .meas tran t_rise trig v(xdut.sae) val={vdd/2} td=22n rise=1 targ v(dout) val={vdd/2} td=22n rise=1
 .meas tran sae_to_dout_ns param='max(t_fall, t_rise) * 1e9'
 
+* DOUT after the BL read must be low, after the BLB read high
+.meas tran dout_after_bl  find v(dout) at=17n
+.meas tran dout_after_blb find v(dout) at=27n
+.meas tran wrong_reads param='(dout_after_bl > vdd / 2 ? 1 : 0) + (dout_after_blb < vdd / 2 ? 1 : 0)'
+
 * prints the analysis CPU time, for the CI record
 .option acct
 

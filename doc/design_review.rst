@@ -123,11 +123,12 @@ The cases are listed in the following table.
    * - B5
      - medium
      - A fault aimed at the checkerboard reran 75 minutes.
-     - The planted fault (sense-amplifier inputs swapped) is aimed at
-       rw_typical, the smoke run at tt, one whole-macro run of ten
-       cycles (691 CPU-seconds at the timing runs' tolerance, for its
-       ngspice deck at tt run alone on 2026-12-25).
-     - The fault entry in signoff/draintimer.toml.
+     - The planted fault (sense-amplifier inputs swapped in the layout
+       script) is aimed at sense_errors, the drawn group's own sense
+       bench on its extracted netlist, five runs of 30 ns (0.4
+       CPU-minutes in all at the five corners, `signoff run` of the
+       group on 2026-12-26).
+     - The fault entries in signoff/column_group.toml.
    * - B6
      - low
      - A 3.0 um pitch fits a logic-rule cell only with shared p
@@ -197,7 +198,10 @@ bench, and on the schematic elsewhere.
      - access prints rwl_to_sae_ns, replica_ns and replica_share at
        every corner, judged by the replica_share row (at least a
        third). That row is not met at every corner; see
-       signoff/pending.
+       signoff/pending. A second attempt, with a shorter SAE gate and
+       a larger detector, raised the share above a third but let SAE
+       rise before the mux closed and widened the mismatch spread of
+       the window, so it was not kept (Design failures, section 12).
    * - R2
      - SAE did not close the wordline, and the precharge returned
        before the wordline fell.

@@ -6,7 +6,7 @@ Design failures
 ===============
 
 Each failure below was seen in a simulation of this project, and the
-circuit was changed at its cause.
+circuit was changed at its cause, except where a note says otherwise.
 
 1 Trim steps too small with nfet switches
 -----------------------------------------
@@ -167,3 +167,39 @@ split bench at ss_cold (sample 1, schematic) CLS fell 6.8 ns after the
 write's edge, 0.8 ns after the next edge. The macro's own cycle is
 10 ns, so the circuit was left as it is, and the split bench now runs
 at 8 ns.
+
+12 Replica share raised at the cost of the trim
+-----------------------------------------------
+
+On the extracted group the replica discharge was 0.25 of the time from
+RWL to SAE at ss_cold. In whole-macro ngspice runs at nominal process
+and code 1 (2026-12-26), the drawn group took 1.67 ns from the
+replica's trip to SAE at ss_cold, where the hand-written group took
+1.11 ns. Its minimum-size inverters each drive 2 to 5 fF of wire, the
+trim delay's node N1 carries 15 fF, and DL and DLB about 20 fF each
+against the 3 fF estimate.
+
+A second attempt cut the SAE gate to a NAND2 and one inverter of twice
+the width, doubled the trim delay's first buffer and the detector, and
+gave the replica's copy of the data line the drawn 21 fF. On the
+extracted group at nominal process the share rose to 0.36 at ss_cold,
+0.39 at sf_cold and 0.44 at tt, and the read access fell to 3.76 ns at
+ss_cold and 2.43 ns at tt. The split bench then failed in two ways
+(`signoff sim` runs of 2026-12-26, schematic, samples 1 to 4 at tt and
+1 to 3 at ss_cold and fs_hot).
+
+- SAE rose about 100 ps before the mux pfets turned off at tt, so the
+  latch went on integrating a growing split (failure 10), and code 0
+  passed in every sample, even in one whose wordline opened only 56 ps
+  before SAE at code 1.
+- The single replica cell's mismatch set most of the window. From the
+  wordline to SAE it ranged from 66 to 514 ps over three samples at
+  ss_cold, and the weakest split at the stored code was 10 mV.
+
+A try with the drawn loads in the hand-written group as well showed
+the same drift from tt to ss_cold. With the lead that made code 0
+decide at tt, the wordline opened only 30 to 40 ps before SAE at
+ss_cold at code 2. The circuit was returned to its earlier sizes.
+Raising the share needs a loop in which SAE cannot rise before the mux
+is off at any corner, and in which several replica cells, on a replica
+bitline loaded in proportion, average their mismatch.

@@ -138,7 +138,7 @@ Figure 1 shows a read of word 63, a write of the opposite data and a second read
 
 ![Read, write and read of word 63 at tt](doc/access_tt.png)
 
-Figure 2 shows the drawn column group, 13.2 um wide, as `make layout` writes it; doc/plot_column_group.py draws it with KLayout's Python module. It is DRC and LVS clean in signoff/column_group.toml, whose own row times SAE to DOUT on the extracted group with 100 mV on a bitline pair.
+Figure 2 shows the drawn column group, 13.2 um wide, as `make layout` writes it; doc/plot_column_group.py draws it with KLayout's Python module. It is DRC and LVS clean in signoff/column_group.toml, whose own rows time SAE to DOUT on the extracted group with 100 mV on a bitline pair and count the reads whose DOUT disagrees with the sign of that split. Two planted layout faults, a missing via on DLB and the sense amplifier's inputs taken to the wrong data lines, are caught there by LVS and by the second row.
 
 ![Drawn column group](doc/column_group.png)
 
