@@ -107,11 +107,11 @@ is marked failed. The figures are given in the following table.
    * - bitcell
      - margins
      - write_margin (mV)
-     - 456
+     - 456.4
      - 579.5
-     - 561.7
-     - 389.6
-     - 862.4
+     - 561.9
+     - 388.3
+     - 860.6
 
 3 Misses and failures
 ---------------------
@@ -122,8 +122,9 @@ configuration.
 4 Run
 -----
 
-The runs were made by benches/crossings.py on 2026-12-25, at commits 83d46f3
-and e001153, in 108.8 CPU-minutes, with the following commands.
+The runs were made by benches/crossings.py on 2026-12-26, at commits
+6117902, 83d46f3 and e001153, in 108.8 CPU-minutes, with the following
+commands.
 
 ::
 
