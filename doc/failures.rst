@@ -203,3 +203,13 @@ ss_cold at code 2. The circuit was returned to its earlier sizes.
 Raising the share needs a loop in which SAE cannot rise before the mux
 is off at any corner, and in which several replica cells, on a replica
 bitline loaded in proportion, average their mismatch.
+
+A third attempt kept the SAE gate's five inverters, so that SAE still
+follows the mux, and doubled their width in the layout and in the
+hand-written group, so the drawn wire loads them less. It also doubled
+the trim delay's first buffer and the detector's nfet, which lowers
+the trip point. On the extracted group at nominal process and code 1
+(whole-macro ngspice runs, 2026-12-26) DONE to SAE fell from 548 to
+413 ps at ss_cold, but the slower detector output took back part of
+the gain, and the share reached only 0.30 at ss_cold, 0.31 at sf_cold
+and 0.34 at tt. The circuit was returned to its earlier sizes.
