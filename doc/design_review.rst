@@ -201,7 +201,9 @@ bench, and on the schematic elsewhere.
        signoff/pending. A second attempt, with a shorter SAE gate and
        a larger detector, raised the share above a third but let SAE
        rise before the mux closed and widened the mismatch spread of
-       the window, so it was not kept (Design failures, section 12).
+       the window, so it was not kept. A third, with the SAE
+       inverters kept and widened, left the share under a third at
+       ss_cold and sf_cold (Design failures, section 12).
    * - R2
      - SAE did not close the wordline, and the precharge returned
        before the wordline fell.
