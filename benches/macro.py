@@ -197,9 +197,9 @@ def access(die):
 #
 # At trtol=0.5 the 130 cycles would take several times longer, so this
 # run alone keeps the default truncation error, and the trim search
-# before it keeps trtol=0.5. At sf_cold the run passed the bench's
-# 45-minute limit in the CI run of 2026-12-25; its cycles run at least
-# three times slower there than at tt, for a reason not yet found.
+# before it keeps trtol=0.5. At sf_cold the run once passed the
+# bench's 45-minute limit, mostly in its operating point, which the
+# supply bleed of the bench fixture now shortens.
 # The parameters step_ps (a cap on the time step) and words (only that
 # many words from each end of the array) serve the comparison against a
 # 10 ps step that supports this.
@@ -271,7 +271,13 @@ def power(die):
     stop = edges[-1] - PERIOD / 2
     current = measure.average_current(run.wave.time, run.wave[SUPPLY], start, stop)
     die.check_draws()
-    print(f"idd_ma = {-1e3 * current:.6f}")
+    print(f"idd_ma = {1e3 * macro_current(current, run.vdd):.6f}")
+
+
+def macro_current(supply, vdd):
+    # i(vsupply) is negative while it sources current, and it carries the
+    # bench's bleed as well as the macro
+    return -supply - vdd / deck.BLEED
 
 
 BENCHES = {"access": access, "pattern": pattern, "power": power}

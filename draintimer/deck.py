@@ -76,7 +76,14 @@ def levels(folder="../spice", skip=()):
 # Supply
 # ------------------------------------------------------------------
 # The bench rail feeds the input buffers and DOUT loads, so the macro's
-# own current is the current of vsupply alone.
+# own current is the current of vsupply less the bleed.
+#
+# The bleed keeps the current of vsupply and lsupply well above the
+# macro's leakage. At sf_cold the macro leaks about 3 nA, and ngspice's
+# test on those branch currents (reltol times the current, plus 1 pA)
+# then failed or drew out the operating point.
+
+BLEED = 100e3
 
 def supply(vdd="{vdd}"):
     return [
@@ -85,6 +92,7 @@ def supply(vdd="{vdd}"):
         "rsupply vsource vlead 1",
         "lsupply vlead   vdd   1n",
         "cbypass vdd     0     100p",
+        f"rbleed  vdd     0     {BLEED:g}",
         f"vbench  vb      0     {vdd}",
     ]
 

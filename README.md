@@ -101,11 +101,13 @@ The figures below come from one CI run on a clean clone of commit 47eac79 on 202
 | read_margin (mV) | at least 40 | 334.9 |  |  |  |  |
 | write_margin (mV) | at least 90 | 444.3 |  |  |  |  |
 
-checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at tt (1475 CPU-seconds), ss_cold, ff_hot and fs_hot. At sf_cold the run had not finished when the bench's 45-minute limit ended it, so the row has no figure there: in a 22-cycle run at sf_cold the pattern simulation alone had taken 19 CPU-minutes unfinished, against 5.4 for the whole 22-cycle bench run at tt with its search (`signoff sim` runs of 2026-12-25), for a reason not yet found (signoff/pending). In the same run the power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 335 mV (read) and 444 mV (write) as mean minus 3 sigma at tt. The margin rows then ran at tt alone; they now run at every corner, where `signoff sim` runs of the margins bench on 2026-12-26 (40 samples, schematic) gave a mean minus 3 sigma of 303 to 339 mV (read) and 187 to 725 mV (write). Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners, and the one sf_cold split sample whose operating point failed; they stand in signoff/pending with their figures. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from this run's split folders; the crossings of the operating ranges are in doc/crossings.rst.
+checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at tt (1475 CPU-seconds), ss_cold, ff_hot and fs_hot. At sf_cold that run had not finished when the bench's 45-minute limit ended it, because its operating point was slow (see the supply bleed under simulator settings); with the bleed a `signoff sim` run at sf_cold (2026-12-26) gave 0 wrong bits in 35.5 CPU-minutes, and the bench's limit is now 60 minutes. In the CI run the power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 335 mV (read) and 444 mV (write) as mean minus 3 sigma at tt. The margin rows then ran at tt alone; they now run at every corner, where `signoff sim` runs of the margins bench on 2026-12-26 (40 samples, schematic) gave a mean minus 3 sigma of 303 to 339 mV (read) and 187 to 725 mV (write). Not met: access_code7 at ss_cold and fs_hot and replica_share at four corners; they stand in signoff/pending with their figures and the attempts made. The one sf_cold split sample whose operating point failed in that run gave 411 mV with the bleed, and the 40 sf_cold samples then split 289 mV or more at their stored codes, with write_pulse_ratio 2.69 or more and first codes of 0 to 2 (`signoff sim` of the split bench, 2026-12-26, schematic). The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from this run's split folders; the crossings of the operating ranges are in doc/crossings.rst.
 
 ### Simulator settings
 
-The split, access, power and search runs use a truncation error tolerance (trtol) of 0.5 and a 100 ps cap on the time step. In runs of one measurement deck of the split bench at tt (sample 1, this circuit, the bench's earlier form of three cycles at 6 ns), the splits at SAE read 388 and 369 mV against 394 and 374 mV with a 10 ps step; at the default trtol they read 406 and 357 mV, at trtol 1 367 and 321 mV, and at trtol 2 322 and 284 mV, because the split is still growing by about 100 mV while SAE rises. The pattern run keeps the default trtol with the 100 ps cap. Its comparison against a 10 ps step at tt and ss_cold (22 cycles) changed no decision, but it was made on an earlier circuit and is not repeated on this one (see signoff/pending). A 1 ns cap, tried on this circuit to shorten the pattern runs, gave 18 wrong bits at ss_cold in a 22-cycle run against none at the 100 ps cap (`signoff sim` runs of the pattern bench with words = 5), so the cap stays at 100 ps.
+The split, access, power and search runs use a truncation error tolerance (trtol) of 0.5 and a 100 ps cap on the time step. In runs of one measurement deck of the split bench at tt (sample 1, this circuit, the bench's earlier form of three cycles at 6 ns), the splits at SAE read 388 and 369 mV against 394 and 374 mV with a 10 ps step; at the default trtol they read 406 and 357 mV, at trtol 1 367 and 321 mV, and at trtol 2 322 and 284 mV, because the split is still growing by about 100 mV while SAE rises. The pattern run keeps the default trtol with the 100 ps cap. Its comparison against a 10 ps step at tt and ss_cold changed no decision: in `signoff sim` runs of the pattern bench with words = 5 (22 cycles) on this circuit, before the supply bleed below (2026-12-26), all four runs gave 0 wrong bits and 0 wrong cells, in 1011 and 992 CPU-seconds at the 10 ps step against 301 and 319 at the 100 ps cap. A 1 ns cap, tried on this circuit to shorten the pattern runs, gave 18 wrong bits at ss_cold in a 22-cycle run against none at the 100 ps cap (`signoff sim` runs of the pattern bench with words = 5), so the cap stays at 100 ps.
+
+Every whole-macro and slice bench but power_up, whose ramp has its own supply, puts 100 kOhm from the macro's supply pin to ground. At sf_cold the macro leaks only about 3 nA, and ngspice's convergence test on the supply branch current (its relative tolerance times that current, plus 1 pA) then failed the operating point of split sample 3 at sf_cold and drew out the operating point of the pattern run there (773 s of a 1125 s run of its 22-cycle deck, against about 100 s with the bleed, ngspice runs of 2026-12-26). The bleed draws a known 16 to 20 uA, which the power bench subtracts; split figures moved by at most 1.2 % with it at tt and sf_cold, and no read decision changed.
 
 ### CPU time
 
