@@ -213,3 +213,16 @@ the trip point. On the extracted group at nominal process and code 1
 413 ps at ss_cold, but the slower detector output took back part of
 the gain, and the share reached only 0.30 at ss_cold, 0.31 at sf_cold
 and 0.34 at tt. The circuit was returned to its earlier sizes.
+
+13 Stored code short of 100 mV at ss_cold
+-----------------------------------------
+
+In the CI run of 2026-12-26 (clean clone of 4a4c693), ss_cold sample
+27 of the split bench passed code 0 in the trim search at 1.80 V and
+27 C, stored code 1, and then split 142 mV reading a one and 93 mV
+reading a zero at ss_cold. The run of 2026-12-25, before the bench's
+supply bleed, had 112 mV or more in every ss_cold sample, so the bleed
+most likely tipped this die's marginal code-0 decision. One guard step
+does not cover the drift from the trim conditions to ss_cold for a
+die that only just passes. The circuit is not changed yet, and the
+row stands in signoff/pending.
