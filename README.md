@@ -76,32 +76,33 @@ A die that passes no code is rejected. The near word is not searched, because it
 
 ## 5 Results
 
-The figures below come from one CI run on a clean clone of commit 47eac79 on 2026-12-25 (`bash .ci/run`, which runs `signoff run` on both configurations). The access bench's rows (read_access, write_time, read_access_stretch, access_code7, wl_close, precharge_gap, replica_share) ran with the column group's extracted netlist (Magic, capacitance only) inside the schematic array; so did rw_typical, whose smoke deck takes the drawn group too. Every other row ran on schematics: the split, pattern and power benches keep the hand-written group. The macro has no model yet. Timing is after the trim search at the stored code. Rows with samples give the worst sample, or the statistic that the row names over 40 samples at tt. doc/results_table.py printed the table from that run's spec/values.csv; rows marked * gave no value to signoff in one run, and the table gives the worst of the figures that their bench printed in the other runs.
+The figures below come from one CI run on a clean clone of commit 4a4c693 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on both configurations). The access bench's rows (read_access, write_time, read_access_stretch, access_code7, wl_close, precharge_gap, replica_share) ran with the column group's extracted netlist (Magic, capacitance only) inside the schematic array; so did rw_typical, whose smoke deck takes the drawn group too. Every other row ran on schematics: the split, pattern and power benches keep the hand-written group. The macro has no model yet. Timing is after the trim search at the stored code. Rows with samples give the worst sample, or the statistic that the row names over 40 samples at tt. doc/results_table.py printed the table from that run's spec/values.csv. The run ended SIGNOFF FAIL on one row that was not on the pending list, bl_split at ss_cold sample 27 (92.8 mV), which the next commit put back on it (Design failures, section 13); CI was not run again on that commit.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | rw_typical (bits) | at most 0 | 0 |  |  |  |  |
+| checkerboard (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | checkerboard_inverse (bits) | at most 0 | 0 |  |  |  |  |
-| read_access (ns) | at most 4 | 2.502 | 3.881 | 1.917 | 3.231 | 2.092 |
-| write_time (ns) | at most 1 | 0.4253 | 0.6597 | 0.3267 | 0.6245 | 0.3363 |
-| bl_split (mV) * | at least 100 | 152.1 | 112 | 256.6 | 105.3 | 292.9 |
+| read_access (ns) | at most 4 | 2.503 | 3.88 | 1.916 | 3.231 | 2.091 |
+| write_time (ns) | at most 1 | 0.4259 | 0.6566 | 0.3267 | 0.6228 | 0.3356 |
+| bl_split (mV) | at least 100 | 152.4 | 92.84 (missed) | 255.2 | 104.9 | 288.9 |
 | sa_offset_sigma (mV) | at most 12 | 7.351 |  |  |  |  |
 | supply_current (mA) | at most 0.4 | 0.3723 |  |  |  |  |
-| read_access_stretch (ns) | at most 2.5 | 2.502 (stretch, missed) |  |  |  |  |
+| read_access_stretch (ns) | at most 2.5 | 2.503 (stretch, missed) |  |  |  |  |
 | checkerboard_150 (bits) | at most 0 | 0 |  |  |  |  |
-| access_code7 (ns) | at most 4 | 3.239 | 4.83 (missed) | 2.647 | 4.127 (missed) | 2.87 |
-| wl_close (ns) | at most 0.25 | -0.08853 | -0.1598 | -0.05428 | -0.09527 | -0.09126 |
-| precharge_gap (ns) | at least 0 | 0.8 | 1.213 | 0.6213 | 1.018 | 0.6498 |
-| replica_share (ratio) | at least 0.333 | 0.2869 (missed) | 0.253 (missed) | 0.3176 (missed) | 0.336 | 0.248 (missed) |
-| write_pulse_ratio (ratio) * | at least 2 | 2.607 | 2.3 | 2.844 | 2.031 | 2.682 |
-| first_code_reserve (code) * | at most 4 | 1 | 1 | 2 | 1 | 2 |
-| first_code_spread (code) | at least 0.2 | 0.483 |  |  |  |  |
+| access_code7 (ns) | at most 4 | 3.239 | 4.832 (missed) | 2.647 | 4.128 (missed) | 2.87 |
+| wl_close (ns) | at most 0.25 | -0.08894 | -0.1587 | -0.05427 | -0.09524 | -0.09129 |
+| precharge_gap (ns) | at least 0 | 0.8001 | 1.213 | 0.6213 | 1.018 | 0.6499 |
+| replica_share (ratio) | at least 0.333 | 0.2869 (missed) | 0.2529 (missed) | 0.3176 (missed) | 0.3361 | 0.248 (missed) |
+| write_pulse_ratio (ratio) | at least 2 | 2.605 | 2.31 | 2.823 | 2.026 | 2.687 |
+| first_code_reserve (code) | at most 4 | 1 | 1 | 2 | 1 | 2 |
+| first_code_spread (code) | at least 0.2 | 0.4903 |  |  |  |  |
 | power_up (ns) | at most 10 | 0 | 0 | 0 | 0 | 0 |
 | input_window (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| read_margin (mV) | at least 40 | 334.9 |  |  |  |  |
-| write_margin (mV) | at least 90 | 444.3 |  |  |  |  |
+| read_margin (mV) | at least 40 | 334.9 | 338.7 | 303.2 | 335.4 | 334.7 |
+| write_margin (mV) | at least 90 | 444.7 | 315.5 | 552.1 | 186.8 | 725 |
 
-checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at tt (1475 CPU-seconds), ss_cold, ff_hot and fs_hot. At sf_cold that run had not finished when the bench's 45-minute limit ended it, because its operating point was slow (see the supply bleed under simulator settings); with the bleed a `signoff sim` run at sf_cold (2026-12-26) gave 0 wrong bits in 35.5 CPU-minutes, and the bench's limit is now 60 minutes. In the CI run the power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 335 mV (read) and 444 mV (write) as mean minus 3 sigma at tt. The margin rows then ran at tt alone; they now run at every corner, where `signoff sim` runs of the margins bench on 2026-12-26 (40 samples, schematic) gave a mean minus 3 sigma of 303 to 339 mV (read) and 187 to 725 mV (write). Not met: access_code7 at ss_cold and fs_hot and replica_share at four corners; they stand in signoff/pending with their figures and the attempts made. The one sf_cold split sample whose operating point failed in that run gave 411 mV with the bleed, and the 40 sf_cold samples then split 289 mV or more at their stored codes, with write_pulse_ratio 2.69 or more and first codes of 0 to 2 (`signoff sim` of the split bench, 2026-12-26, schematic). The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from this run's split folders; the crossings of the operating ranges are in doc/crossings.rst.
+checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at every corner, at sf_cold in 2264 CPU-seconds. In the CI run of 2026-12-25 that run had not finished when the bench's 45-minute limit ended it, because its operating point was slow (see the supply bleed under simulator settings), and the bench's limit is now 60 minutes. The power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 303 to 339 mV (read) and 187 to 725 mV (write) as mean minus 3 sigma at the five corners. Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners and bl_split at ss_cold sample 27; they stand in signoff/pending with their figures and the attempts made. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from the split folders of the CI run of 2026-12-25; the crossings of the operating ranges are in doc/crossings.rst.
 
 ### Simulator settings
 
@@ -111,30 +112,30 @@ Every whole-macro and slice bench but power_up, whose ramp has its own supply, p
 
 ### CPU time
 
-The CI run took 106 minutes (6365 s) on 8 cores and 706 CPU-minutes (user and system time of the whole run), against the budget of 240 CPU-minutes, which is not met (signoff/pending). Its last step printed the CPU time of each bench, from cpu_s of each command bench run and ngspice's analysis time of each deck run:
+The CI run of 2026-12-26 took 111 minutes of wall time on 8 cores (03:13 to 05:04 UTC), against CI's 120; its last step printed the CPU time of each bench, 742 CPU-minutes in all, against the budget of 240 CPU-minutes, which is not met (signoff/pending). The figures come from cpu_s of each command bench run and ngspice's analysis time of each deck run:
 
 ```
 ---- CPU time of each bench ----
 CPU time of each bench in build/signoff/column_group
-  sense                               5 runs       0.4 CPU-min
-  all benches                         5 runs       0.4 CPU-min
+  faults/swapped_sense_inputs sense    5 runs       0.3 CPU-min
+  sense                               5 runs       0.3 CPU-min
+  all benches                        10 runs       0.7 CPU-min
 CPU time of each bench in build/signoff/draintimer
-  access                              5 runs      46.7 CPU-min
-  input_window                        5 runs       0.4 CPU-min
-  margins                            40 runs       1.8 CPU-min
+  access                              5 runs      41.7 CPU-min
+  input_window                        5 runs       0.6 CPU-min
+  margins                           200 runs       1.9 CPU-min
   offset                             40 runs       0.3 CPU-min
-  pattern                             6 runs     137.0 CPU-min
-  power                               1 runs       8.3 CPU-min
-  power_up                            5 runs      29.3 CPU-min
-  smoke                               1 runs       6.1 CPU-min
-  split                             200 runs     468.3 CPU-min
-  all benches                       303 runs     698.1 CPU-min
-  unread: build/signoff/draintimer/spec/pattern/sf_cold_freq_mhz_100_inverse_0 prints no CPU time
-CPU time of every bench: 698.5 CPU-min
+  pattern                             7 runs     176.8 CPU-min
+  power                               1 runs       9.7 CPU-min
+  power_up                            5 runs      38.4 CPU-min
+  smoke                               1 runs       5.6 CPU-min
+  split                             200 runs     466.3 CPU-min
+  all benches                       464 runs     741.2 CPU-min
+CPU time of every bench: 741.8 CPU-min
 ---- signoff/pending ----
 ```
 
-The pattern run at sf_cold is unread because its time-out ended it before it printed its CPU time. The split bench's 200 samples took 468 CPU-minutes, about 140 CPU-seconds a sample against the 30 that the second review asks: the 2,000-device slice costs about 55 ms a time point at the timing runs' tolerance (a measurement run at ss_cold, run alone), and a sample takes one or two search runs of two reads and one measurement run of four cycles.
+The split bench's 200 samples took 466 CPU-minutes, about 140 CPU-seconds a sample (117 at ff_hot to 175 at sf_cold) against the 30 that the second review asks. In ngspice's own accounting of sample 2 at tt and ss_cold, each run spends 5 to 9 s parsing the kit's models and 4 to 20 s on its operating point, and each 8 ns cycle of the 2,000-device slice 12 to 17 s, most of it in matrix load; a sample takes one or two search runs of two reads and one measurement run of four cycles. The wall time is close to CI's limit: the last run to start, checkerboard_150 at tt, began 86 minutes into the sign-off, after the split samples.
 
 Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. doc/plot_access.py drew it from the waveform of the access bench at tt in the CI run named above (schematic array with the extracted column group).
 
