@@ -135,7 +135,7 @@ CPU time of every bench: 741.8 CPU-min
 ---- signoff/pending ----
 ```
 
-The split bench's 200 samples took 466 CPU-minutes, about 140 CPU-seconds a sample (117 at ff_hot to 175 at sf_cold) against the 30 that the second review asks. In ngspice's own accounting of sample 2 at tt and ss_cold, each run spends 5 to 9 s parsing the kit's models and 4 to 20 s on its operating point, and each 8 ns cycle of the 2,000-device slice 12 to 17 s, most of it in matrix load; a sample takes one or two search runs of two reads and one measurement run of four cycles. The wall time is close to CI's limit: the last run to start, checkerboard_150 at tt, began 86 minutes into the sign-off, after the split samples.
+The split bench's 200 samples took 466 CPU-minutes, about 140 CPU-seconds a sample (120 at ss_cold to 182 at sf_cold, as means over each corner's 40 samples) against the 30 that the second review asks. In ngspice's own accounting of sample 2 at tt and ss_cold, each run spends 5 to 9 s parsing the kit's models and 4 to 20 s on its operating point, and each 8 ns cycle of the 2,000-device slice 12 to 17 s, most of it in matrix load; a sample takes one or two search runs of two reads and one measurement run of four cycles. The wall time is close to CI's limit: the last run to start, checkerboard_150 at tt, began 86 minutes into the sign-off, after the split samples.
 
 Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. doc/plot_access.py drew it from the waveform of the access bench at tt in the CI run named above (schematic array with the extracted column group).
 
