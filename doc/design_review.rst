@@ -169,9 +169,9 @@ The second review read the first whole-macro circuit and re-ran its
 split and access benches (the specification's design review, second
 round). Its nine cases, R1 to R9, are kept in the following table with
 the circuit or bench change made for each and the run that covers it.
-Figures marked CI come from the CI run named in the README's results,
-on the schematic array with the extracted column group in the access
-bench, and on the schematic elsewhere.
+Figures marked CI come from the CI run of 2026-12-25 (clean clone of
+commit 47eac79), on the schematic array with the extracted column
+group in the access bench, and on the schematic elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -278,8 +278,8 @@ bench, and on the schematic elsewhere.
      - rows write_pulse_ratio (at least 2, 40 samples, every corner)
        and write_margin (40 samples, every corner) (CI).
 
-In the CI run named in the README's results (clean clone of commit
-47eac79, 2026-12-25), the rows of these cases gave the following.
+In the CI run of 2026-12-25 (clean clone of commit 47eac79), the rows
+of these cases gave the following.
 R1: replica_share 0.287 at tt, 0.253 at ss_cold, 0.318 at ff_hot,
 0.336 at fs_hot and 0.248 at sf_cold, so it is met at fs_hot only.
 R2: wl_close -0.16 to -0.05 ns (the wordline falls before SAE has
