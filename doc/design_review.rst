@@ -125,9 +125,9 @@ The cases are listed in the following table.
      - A fault aimed at the checkerboard reran 75 minutes.
      - The planted fault (sense-amplifier inputs swapped in the layout
        script) is aimed at sense_errors, the drawn group's own sense
-       bench on its extracted netlist, five runs of 30 ns (0.4
-       CPU-minutes in all at the five corners, `signoff run` of the
-       group on 2026-12-26).
+       bench on its extracted netlist, five runs of 30 ns (0.3
+       CPU-minutes in all at the five corners in the CI run of
+       2026-12-26).
      - The fault entries in signoff/column_group.toml.
    * - B6
      - low

@@ -108,7 +108,7 @@ checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at every cor
 
 The split, access, power and search runs use a truncation error tolerance (trtol) of 0.5 and a 100 ps cap on the time step. In runs of one measurement deck of the split bench at tt (sample 1, this circuit, the bench's earlier form of three cycles at 6 ns), the splits at SAE read 388 and 369 mV against 394 and 374 mV with a 10 ps step; at the default trtol they read 406 and 357 mV, at trtol 1 367 and 321 mV, and at trtol 2 322 and 284 mV, because the split is still growing by about 100 mV while SAE rises. The pattern run keeps the default trtol with the 100 ps cap. Its comparison against a 10 ps step at tt and ss_cold changed no decision: in `signoff sim` runs of the pattern bench with words = 5 (22 cycles) on this circuit, before the supply bleed below (2026-12-26), all four runs gave 0 wrong bits and 0 wrong cells, in 1011 and 992 CPU-seconds at the 10 ps step against 301 and 319 at the 100 ps cap. A 1 ns cap, tried on this circuit to shorten the pattern runs, gave 18 wrong bits at ss_cold in a 22-cycle run against none at the 100 ps cap (`signoff sim` runs of the pattern bench with words = 5), so the cap stays at 100 ps.
 
-Every whole-macro and slice bench but power_up, whose ramp has its own supply, puts 100 kOhm from the macro's supply pin to ground. At sf_cold the macro leaks only about 3 nA, and ngspice's convergence test on the supply branch current (its relative tolerance times that current, plus 1 pA) then failed the operating point of split sample 3 at sf_cold and drew out the operating point of the pattern run there (773 s of a 1125 s run of its 22-cycle deck, against about 100 s with the bleed, ngspice runs of 2026-12-26). The bleed draws a known 16 to 20 uA, which the power bench subtracts; split figures moved by at most 1.2 % with it at tt and sf_cold, and no read decision changed.
+Every whole-macro and slice bench but power_up, whose ramp has its own supply, puts 100 kOhm from the macro's supply pin to ground. At sf_cold the macro leaks only about 3 nA, and ngspice's convergence test on the supply branch current (its relative tolerance times that current, plus 1 pA) then failed the operating point of split sample 3 at sf_cold and drew out the operating point of the pattern run there (773 s of a 1125 s run of its 22-cycle deck, against about 100 s with the bleed, ngspice runs of 2026-12-26). The bleed draws a known 16 to 20 uA, which the power bench subtracts; in five samples at tt and sf_cold compared with and without it, split figures moved by at most 1.2 % and no trim decision changed, but in the CI run of 2026-12-26 ss_cold sample 27 stored a code that splits only 93 mV, most likely a marginal code-0 decision that the bleed tipped (Design failures, section 13).
 
 ### CPU time
 
