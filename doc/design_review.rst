@@ -12,7 +12,9 @@ The plan was reviewed by reading and hand calculation before any
 circuit was drawn, and a second review added two cases later (S1 and
 S2 below). The table keeps each case as it applies to the circuit now
 built. Figures are from the schematic runs named in the last column,
-at tt unless another corner is given.
+at tt unless another corner is given. D1 was found later, and its
+figure is from the extracted group in the run that Design failures,
+section 14, names.
 
 2 Cases
 -------
@@ -161,6 +163,12 @@ The cases are listed in the following table.
        group 3, the far row in every other column, and the array's
        wire loads.
      - split at every corner and sample.
+   * - D1
+     - high
+     - supply_current passes only on the hand-written group: the drawn
+       group drew 0.452 mA at tt (Design failures, section 14).
+     - None yet; the timing loop is to be reworked for the drawn loads.
+     - None in CI; signoff/pending, drawn_loads.
 
 3 Second round
 --------------

@@ -226,3 +226,28 @@ most likely tipped this die's marginal code-0 decision. One guard step
 does not cover the drift from the trim conditions to ss_cold for a
 die that only just passes. The circuit is not changed yet, and the
 row stands in signoff/pending.
+
+14 Supply current over the limit with the drawn column group
+------------------------------------------------------------
+
+The power bench keeps the hand-written column group, and in the CI
+run of 2026-12-26 (clean clone of 4a4c693) it averaged 0.372 mA at tt
+against the limit of 0.4 mA. A `signoff sim` run of the power bench at
+tt on 2026-12-27, on commit eb52179 with column_group added to the
+bench's cell list and nothing else changed, so that the schematic
+array takes the Magic-extracted group as the access bench does,
+passed code 0 in the trim search at 1.80 V and 27 C, stored code 1 and
+averaged 0.452 mA (948 CPU-seconds). Runs of ngspice at tt made when
+the fault was reported, whose date is not recorded here, had busier
+data (eight words, each write flipping its four cells and each read
+flipping DOUT, 1 ohm from the source and no decoupling) and drew
+0.417 mA with the drawn groups and 0.332 mA with the hand-written
+ones, so the column group decides the row, not the data pattern. The
+cause given with those runs is the drawn group's wiring: its data
+lines carry about 20 fF against the 3 fF estimate, and its slower SAE
+path keeps the read wordline open about 400 ps, so every bitline of
+the row swings about 1 V and is then restored; the run above did not
+look at those waveforms. The circuit is not changed yet. The power
+bench will take the drawn group when the timing loop is reworked for
+the drawn loads, and until then the case stands in signoff/pending
+under drawn_loads.

@@ -76,7 +76,7 @@ A die that passes no code is rejected. The near word is not searched, because it
 
 ## 5 Results
 
-The figures below come from one CI run on a clean clone of commit 4a4c693 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on both configurations). The access bench's rows (read_access, write_time, read_access_stretch, access_code7, wl_close, precharge_gap, replica_share) ran with the column group's extracted netlist (Magic, capacitance only) inside the schematic array; so did rw_typical, whose smoke deck takes the drawn group too. Every other row ran on schematics: the split, pattern and power benches keep the hand-written group. The macro has no model yet. Timing is after the trim search at the stored code. Rows with samples give the worst sample, or the statistic that the row names over 40 samples at tt. doc/results_table.py printed the table from that run's spec/values.csv. The run ended SIGNOFF FAIL on one row that was not on the pending list, bl_split at ss_cold sample 27 (92.8 mV), which the next commit put back on it (Design failures, section 13); CI was not run again on that commit.
+The figures below come from one CI run on a clean clone of commit 4a4c693 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on both configurations). The access bench's rows (read_access, write_time, read_access_stretch, access_code7, wl_close, precharge_gap, replica_share) ran with the column group's extracted netlist (Magic, capacitance only) inside the schematic array; so did rw_typical, whose smoke deck takes the drawn group too. Every other row ran on schematics: the split, pattern and power benches keep the hand-written group. The macro has no model yet. Timing is after the trim search at the stored code. Rows with samples give the worst sample, or the statistic that the row names over 40 samples at tt. doc/results_table.py printed the table from that run's spec/values.csv; the words after the supply_current figure were added to it afterwards. The run ended SIGNOFF FAIL on one row that was not on the pending list, bl_split at ss_cold sample 27 (92.8 mV), which the next commit put back on it (Design failures, section 13); CI was not run again on that commit.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The figures below come from one CI run on a clean clone of commit 4a4c693 on 202
 | write_time (ns) | at most 1 | 0.4259 | 0.6566 | 0.3267 | 0.6228 | 0.3356 |
 | bl_split (mV) | at least 100 | 152.4 | 92.84 (missed) | 255.2 | 104.9 | 288.9 |
 | sa_offset_sigma (mV) | at most 12 | 7.351 |  |  |  |  |
-| supply_current (mA) | at most 0.4 | 0.3723 |  |  |  |  |
+| supply_current (mA) | at most 0.4 | 0.3723 (hand-written group, fails with the drawn group) |  |  |  |  |
 | read_access_stretch (ns) | at most 2.5 | 2.503 (stretch, missed) |  |  |  |  |
 | checkerboard_150 (bits) | at most 0 | 0 |  |  |  |  |
 | access_code7 (ns) | at most 4 | 3.239 | 4.832 (missed) | 2.647 | 4.128 (missed) | 2.87 |
@@ -102,7 +102,7 @@ The figures below come from one CI run on a clean clone of commit 4a4c693 on 202
 | read_margin (mV) | at least 40 | 334.9 | 338.7 | 303.2 | 335.4 | 334.7 |
 | write_margin (mV) | at least 90 | 444.7 | 315.5 | 552.1 | 186.8 | 725 |
 
-checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at every corner, at sf_cold in 2264 CPU-seconds. In the CI run of 2026-12-25 that run had not finished when the bench's 45-minute limit ended it, because its operating point was slow (see the supply bleed under simulator settings), and the bench's limit is now 60 minutes. The power bench averaged 0.372 mA at tt (limit 0.4 mA), the power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 303 to 339 mV (read) and 187 to 725 mV (write) as mean minus 3 sigma at the five corners. Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners and bl_split at ss_cold sample 27; they stand in signoff/pending with their figures and the attempts made. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from the split folders of the CI run of 2026-12-25; the crossings of the operating ranges are in doc/crossings.rst.
+checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at every corner, at sf_cold in 2264 CPU-seconds. In the CI run of 2026-12-25 that run had not finished when the bench's 45-minute limit ended it, because its operating point was slow (see the supply bleed under simulator settings), and the bench's limit is now 60 minutes. The power bench averaged 0.372 mA at tt (limit 0.4 mA) with the hand-written column group, and with the drawn group's loads it fails that row (signoff/pending, drawn_loads). The power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 303 to 339 mV (read) and 187 to 725 mV (write) as mean minus 3 sigma at the five corners. Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners and bl_split at ss_cold sample 27; they stand in signoff/pending with their figures and the attempts made. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from the split folders of the CI run of 2026-12-25; the crossings of the operating ranges are in doc/crossings.rst.
 
 ### Simulator settings
 
