@@ -35,6 +35,12 @@ ALL_ONES  = 2 ** DATA_BITS - 1
 # 220 iterations in every run tried.
 OPERATING_POINT = "noopiter"
 
+# Device bypass skips the model evaluation of a device whose terminal
+# voltages moved less than the tolerances. It took about a quarter off
+# the split and pattern runs, and moved the splits by a few mV (README,
+# Simulator settings).
+BYPASS = "bypass=1"
+
 TEMP_LINE  = re.compile(r"^\.temp[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE   = re.compile(r"^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 PRINTED    = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -441,7 +447,7 @@ class Die:
         lines += ["", "* input sources"] + stimulus.sources(high="{vdd}")
         lines += ["", "* cleared start state"]
         lines += initial_conditions(self.start_levels(stimulus.initial, latch), vdd)
-        lines += ["", f".option {OPERATING_POINT}"]
+        lines += ["", f".option {OPERATING_POINT} {BYPASS}"]
         if accurate:
             lines.append(f".option trtol={TRTOL}")
         lines += [""] + control(vectors, self.stop_time(stimulus), table, self.probe(),
