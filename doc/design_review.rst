@@ -249,9 +249,10 @@ group in the access bench, and on the schematic elsewhere.
        truncation error, which placed the wordline 50 ps late.
      - The search runs at the timing runs' trtol of 0.5. The pattern
        run keeps the default; a comparison against a 10 ps step at tt
-       and ss_cold (22 cycles) changed no decision, but it was made on
-       an earlier circuit and has not been repeated on this one.
-     - that comparison, which stands open in signoff/pending.
+       and ss_cold (22 cycles) changed no decision, also when repeated
+       on this circuit. With device bypass the same runs gave 0 wrong
+       bits again.
+     - the comparisons in the README (Simulator settings).
    * - R6
      - No bench could see a destructive read.
      - The pattern bench checks every cell's storage nodes at its
@@ -263,8 +264,9 @@ group in the access bench, and on the schematic elsewhere.
      - The search reads two far-row words with no writes, on the
        column slice also for the whole-macro benches; the split bench
        measures both bits in one run of four cycles; the power run and
-       the code-7 access run are shorter. CI prints the CPU time of
-       each bench.
+       the code-7 access run are shorter, and every run of the command
+       benches sets device bypass. CI prints the CPU time of each
+       bench.
      - the CPU record in the README. The budget of 240 CPU-minutes is
        not met (signoff/pending).
    * - R8

@@ -76,33 +76,33 @@ A die that passes no code is rejected. The near word is not searched, because it
 
 ## 5 Results
 
-The figures below come from one CI run on a clean clone of commit 4a4c693 on 2026-12-26 (`bash .ci/run`, which runs `signoff run` on both configurations). The access bench's rows (read_access, write_time, read_access_stretch, access_code7, wl_close, precharge_gap, replica_share) ran with the column group's extracted netlist (Magic, capacitance only) inside the schematic array; so did rw_typical, whose smoke deck takes the drawn group too. Every other row ran on schematics: the split, pattern and power benches keep the hand-written group. The macro has no model yet. Timing is after the trim search at the stored code. Rows with samples give the worst sample, or the statistic that the row names over 40 samples at tt. doc/results_table.py printed the table from that run's spec/values.csv; the words after the supply_current figure were added to it afterwards. The run ended SIGNOFF FAIL on one row that was not on the pending list, bl_split at ss_cold sample 27 (92.8 mV), which the next commit put back on it (Design failures, section 13); CI was not run again on that commit.
+The figures below come from one CI run on a clean clone of commit c7c1ab6, started on 2026-12-27 (`bash .ci/run`, which runs `signoff run` on both configurations). The access bench's rows (read_access, write_time, read_access_stretch, access_code7, wl_close, precharge_gap, replica_share) ran with the column group's extracted netlist (Magic, capacitance only) inside the schematic array; so did rw_typical, whose smoke deck takes the drawn group too. Every other row ran on schematics: the split, pattern and power benches keep the hand-written group. The macro has no model yet. Timing is after the trim search at the stored code. Rows with samples give the worst sample, or the statistic that the row names over 40 samples at tt. doc/results_table.py printed the table from that run's spec/values.csv; the words after the supply_current figure were added to it afterwards. The run ended SIGNOFF OPEN, because every row that failed stands in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | rw_typical (bits) | at most 0 | 0 |  |  |  |  |
 | checkerboard (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | checkerboard_inverse (bits) | at most 0 | 0 |  |  |  |  |
-| read_access (ns) | at most 4 | 2.503 | 3.88 | 1.916 | 3.231 | 2.091 |
-| write_time (ns) | at most 1 | 0.4259 | 0.6566 | 0.3267 | 0.6228 | 0.3356 |
-| bl_split (mV) | at least 100 | 152.4 | 92.84 (missed) | 255.2 | 104.9 | 288.9 |
+| read_access (ns) | at most 4 | 2.504 | 3.883 | 1.917 | 3.232 | 2.091 |
+| write_time (ns) | at most 1 | 0.4264 | 0.6568 | 0.3267 | 0.6234 | 0.3363 |
+| bl_split (mV) | at least 100 | 151.2 | 92.18 (missed) | 257.2 | 103.2 | 291.8 |
 | sa_offset_sigma (mV) | at most 12 | 7.351 |  |  |  |  |
-| supply_current (mA) | at most 0.4 | 0.3723 (hand-written group, fails with the drawn group) |  |  |  |  |
-| read_access_stretch (ns) | at most 2.5 | 2.503 (stretch, missed) |  |  |  |  |
+| supply_current (mA) | at most 0.4 | 0.3719 (hand-written group, fails with the drawn group) |  |  |  |  |
+| read_access_stretch (ns) | at most 2.5 | 2.504 (stretch, missed) |  |  |  |  |
 | checkerboard_150 (bits) | at most 0 | 0 |  |  |  |  |
-| access_code7 (ns) | at most 4 | 3.239 | 4.832 (missed) | 2.647 | 4.128 (missed) | 2.87 |
-| wl_close (ns) | at most 0.25 | -0.08894 | -0.1587 | -0.05427 | -0.09524 | -0.09129 |
-| precharge_gap (ns) | at least 0 | 0.8001 | 1.213 | 0.6213 | 1.018 | 0.6499 |
-| replica_share (ratio) | at least 0.333 | 0.2869 (missed) | 0.2529 (missed) | 0.3176 (missed) | 0.3361 | 0.248 (missed) |
-| write_pulse_ratio (ratio) | at least 2 | 2.605 | 2.31 | 2.823 | 2.026 | 2.687 |
+| access_code7 (ns) | at most 4 | 3.24 | 4.841 (missed) | 2.648 | 4.133 (missed) | 2.872 |
+| wl_close (ns) | at most 0.25 | -0.08875 | -0.1598 | -0.05555 | -0.09483 | -0.09121 |
+| precharge_gap (ns) | at least 0 | 0.8 | 1.212 | 0.6212 | 1.018 | 0.6495 |
+| replica_share (ratio) | at least 0.333 | 0.2871 (missed) | 0.2529 (missed) | 0.3177 (missed) | 0.3361 | 0.248 (missed) |
+| write_pulse_ratio (ratio) | at least 2 | 2.604 | 2.307 | 2.819 | 2.032 | 2.701 |
 | first_code_reserve (code) | at most 4 | 1 | 1 | 2 | 1 | 2 |
-| first_code_spread (code) | at least 0.2 | 0.4903 |  |  |  |  |
+| first_code_spread (code) | at least 0.2 | 0.483 |  |  |  |  |
 | power_up (ns) | at most 10 | 0 | 0 | 0 | 0 | 0 |
 | input_window (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | read_margin (mV) | at least 40 | 334.9 | 338.7 | 303.2 | 335.4 | 334.7 |
 | write_margin (mV) | at least 90 | 444.7 | 315.5 | 552.1 | 186.8 | 725 |
 
-checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at every corner, at sf_cold in 2264 CPU-seconds. In the CI run of 2026-12-25 that run had not finished when the bench's 45-minute limit ended it, because its operating point was slow (see the supply bleed under simulator settings), and the bench's limit is now 60 minutes. The power bench averaged 0.372 mA at tt (limit 0.4 mA) with the hand-written column group, and with the drawn group's loads it fails that row (signoff/pending, drawn_loads). The power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 303 to 339 mV (read) and 187 to 725 mV (write) as mean minus 3 sigma at the five corners. Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners and bl_split at ss_cold sample 27; they stand in signoff/pending with their figures and the attempts made. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from the split folders of the CI run of 2026-12-25; the crossings of the operating ranges are in doc/crossings.rst.
+checkerboard (64 words at 100 MHz, pattern bench) gave 0 wrong bits at every corner, and its longest run, at sf_cold, took 2164 CPU-seconds against the bench's limit of 60 minutes. The power bench averaged 0.372 mA at tt (limit 0.4 mA) with the hand-written column group, and with the drawn group's loads it fails that row (signoff/pending, drawn_loads). The power_up and input_window rows were met at every corner, the sense-amplifier offset sigma was 7.35 mV over 40 samples at tt, and the margin rows gave 303 to 339 mV (read) and 187 to 725 mV (write) as mean minus 3 sigma at the five corners. Not met: access_code7 at ss_cold and fs_hot, replica_share at four corners and bl_split at ss_cold sample 27; they stand in signoff/pending with their figures and the attempts made. The data lines' lift after SAE falls (the second review's case R8) peaked at 2.03 V at tt and 2.24 V at ff_hot (r8_dl_peak_v of the access bench). The trim search's first passing codes and their fit over 40 samples at five corners are in doc/trim_range.rst, made from the split folders of the CI run of 2026-12-25; the crossings of the operating ranges are in doc/crossings.rst.
 
 ### Simulator settings
 
@@ -110,34 +110,36 @@ The split, access, power and search runs use a truncation error tolerance (trtol
 
 Every whole-macro and slice bench but power_up, whose ramp has its own supply, puts 100 kOhm from the macro's supply pin to ground. At sf_cold the macro leaks only about 3 nA, and ngspice's convergence test on the supply branch current (its relative tolerance times that current, plus 1 pA) then failed the operating point of split sample 3 at sf_cold and drew out the operating point of the pattern run there (773 s of a 1125 s run of its 22-cycle deck, against about 100 s with the bleed, ngspice runs of 2026-12-26). The bleed draws a known 16 to 20 uA, which the power bench subtracts; in five samples at tt and sf_cold compared with and without it, split figures moved by at most 1.2 % and no trim decision changed, but in the CI run of 2026-12-26 ss_cold sample 27 stored a code that splits only 93 mV, most likely a marginal code-0 decision that the bleed tipped (Design failures, section 13).
 
+Every run of the command benches (split, search, access, power and pattern) sets ngspice's device bypass, which skips the model evaluation of a device whose terminal voltages moved less than the tolerances. It was compared with the same benches without bypass in `signoff sim` runs on this circuit (2026-12-27). The split bench's 40 samples at tt took 5179 CPU-seconds against 6712, the 22-cycle pattern runs (words = 5) 257 against 351 at tt and 250 against 292 at ss_cold, and the access and power benches at tt 458 against 585 and 505 against 584. In ngspice's own accounting of that pattern deck at tt, the transient took 178 s against 231 and the operating point 32 s against 66. In 39 of the 40 split samples the first passing code stayed the same, the splits moved by -7.2 to +4.5 mV (mean -1.7 mV) and the write pulse ratio by at most 0.4 %. Sample 21 passed code 0 without bypass and failed it with bypass, so it stored code 2 and split 459 mV instead of 199 mV. Both pattern runs gave 0 wrong bits and 0 wrong cells either way. At tt the read access moved from 2.5028 to 2.5036 ns, the replica share from 0.2869 to 0.2871 and the supply current from 0.3723 to 0.3719 mA. A 200 ps cap on the step of the same pattern deck took only 7 % more off, so the cap stays at 100 ps.
+
 ### CPU time
 
-The CI run of 2026-12-26 took 111 minutes of wall time on 8 cores (03:13 to 05:04 UTC), against CI's 120; its last step printed the CPU time of each bench, 742 CPU-minutes in all, against the budget of 240 CPU-minutes, which is not met (signoff/pending). The figures come from cpu_s of each command bench run and ngspice's analysis time of each deck run:
+The CI run named above took 94 minutes of wall time on 8 cores (23:36 to 01:11 UTC), against CI's 120. Its last step printed the CPU time of each bench, 659 CPU-minutes in all, against the budget of 240 CPU-minutes, which is not met (signoff/pending). The figures come from cpu_s of each command bench run and ngspice's analysis time of each deck run:
 
 ```
 ---- CPU time of each bench ----
 CPU time of each bench in build/signoff/column_group
-  faults/swapped_sense_inputs sense    5 runs       0.3 CPU-min
-  sense                               5 runs       0.3 CPU-min
-  all benches                        10 runs       0.7 CPU-min
+  faults/swapped_sense_inputs sense    5 runs       0.6 CPU-min
+  sense                               5 runs       0.5 CPU-min
+  all benches                        10 runs       1.1 CPU-min
 CPU time of each bench in build/signoff/draintimer
-  access                              5 runs      41.7 CPU-min
-  input_window                        5 runs       0.6 CPU-min
-  margins                           200 runs       1.9 CPU-min
-  offset                             40 runs       0.3 CPU-min
-  pattern                             7 runs     176.8 CPU-min
-  power                               1 runs       9.7 CPU-min
-  power_up                            5 runs      38.4 CPU-min
-  smoke                               1 runs       5.6 CPU-min
-  split                             200 runs     466.3 CPU-min
-  all benches                       464 runs     741.2 CPU-min
-CPU time of every bench: 741.8 CPU-min
+  access                              5 runs      40.4 CPU-min
+  input_window                        5 runs       0.4 CPU-min
+  margins                           200 runs       2.4 CPU-min
+  offset                             40 runs       0.5 CPU-min
+  pattern                             7 runs     165.4 CPU-min
+  power                               1 runs       8.5 CPU-min
+  power_up                            5 runs      33.7 CPU-min
+  smoke                               1 runs       6.7 CPU-min
+  split                             200 runs     399.9 CPU-min
+  all benches                       464 runs     657.8 CPU-min
+CPU time of every bench: 658.9 CPU-min
 ---- signoff/pending ----
 ```
 
-The split bench's 200 samples took 466 CPU-minutes, about 140 CPU-seconds a sample (120 at ss_cold to 182 at sf_cold, as means over each corner's 40 samples) against the 30 that the second review asks. In ngspice's own accounting of sample 2 at tt and ss_cold, each run spends 5 to 9 s parsing the kit's models and 4 to 20 s on its operating point, and each 8 ns cycle of the 2,000-device slice 12 to 17 s, most of it in matrix load; a sample takes one or two search runs of two reads and one measurement run of four cycles. The wall time is close to CI's limit: the last run to start, checkerboard_150 at tt, began 86 minutes into the sign-off, after the split samples.
+The split bench's 200 samples took 400 CPU-minutes, about 120 CPU-seconds a sample (96 at fs_hot to 165 at sf_cold, as means over each corner's 40 samples) against the 30 that the second review asks. A sample makes one to three search runs of two reads and one measuring run of four cycles. In ngspice's own accounting of the measuring run of sample 1 at tt, run again alone with device bypass while other runs loaded the machine, parsing took 8 s, the operating point 6 s and the transient 52 s. The pattern runs took 19 to 36 CPU-minutes each, the longest at sf_cold. The wall time is set by the order of the locked rows: the last run to start, checkerboard_150 at tt, began 75 minutes into the run, after the split samples, and took 19 CPU-minutes.
 
-Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. doc/plot_access.py drew it from the waveform of the access bench at tt in the CI run named above (schematic array with the extracted column group).
+Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. doc/plot_access.py drew it from the waveform of the access bench at tt in the CI run of 2026-12-26 (clean clone of 4a4c693, schematic array with the extracted column group), before the benches set device bypass.
 
 ![Read, write and read of word 63 at tt](doc/access_tt.png)
 
