@@ -137,7 +137,7 @@ CPU time of every bench: 658.9 CPU-min
 ---- signoff/pending ----
 ```
 
-The split bench's 200 samples took 400 CPU-minutes, about 120 CPU-seconds a sample (96 at fs_hot to 165 at sf_cold, as means over each corner's 40 samples) against the 30 that the second review asks. A sample makes one to three search runs of two reads and one measuring run of four cycles. In ngspice's own accounting of the measuring run of sample 1 at tt, run again by itself with device bypass while other simulations shared the machine, parsing took 8 s, the operating point 6 s and the transient 52 s. The pattern runs took 19 to 36 CPU-minutes each, the longest at sf_cold. The wall time is set by the order of the locked rows: the last run to start, checkerboard_150 at tt, began 75 minutes into the run, after the split samples, and took 19 CPU-minutes.
+The split bench's 200 samples took 400 CPU-minutes, about 120 CPU-seconds a sample (96 at fs_hot to 165 at sf_cold, as means over each corner's 40 samples) against the 30 that the second review asks. A sample makes one to three search runs of two reads and one measuring run of four cycles. In ngspice's own accounting of the measuring run of sample 1 at tt, run again by itself with device bypass while other simulations shared the machine, parsing took 8 s, the operating point 6 s and the transient 52 s. The pattern runs took 19 to 36 CPU-minutes each, the longest at sf_cold. The wall time is set by the order of the locked rows: the last run to start, checkerboard_150 at tt, began 75 minutes into the run, after the split samples, and took 19 CPU-minutes. A second CI run on the same machine, of commit c79ab45 (documents only after c7c1ab6), gave the same figures but took 107 minutes and 756 CPU-minutes, so the machine's speed alone moved the wall time by 14 %, and 120 minutes is not a safe bound.
 
 Figure 1 shows a read of word 63, a write of the opposite data and a second read at tt with the stored code 1. doc/plot_access.py drew it from the waveform of the access bench at tt in the CI run of 2026-12-26 (clean clone of 4a4c693, schematic array with the extracted column group), before the benches set device bypass.
 
