@@ -36,9 +36,9 @@ ALL_ONES  = 2 ** DATA_BITS - 1
 OPERATING_POINT = "noopiter"
 
 # Device bypass skips the model evaluation of a device whose terminal
-# voltages moved less than the tolerances. It took about a quarter off
-# the split and pattern runs, and moved the splits by a few mV (README,
-# Simulator settings).
+# voltages moved less than the tolerances. It took 14 to 27 % off the
+# split, pattern, access and power runs, and moved the splits by a few
+# mV (README, Simulator settings).
 BYPASS = "bypass=1"
 
 TEMP_LINE  = re.compile(r"^\.temp[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
